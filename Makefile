@@ -1,0 +1,43 @@
+# snotrack
+
+PYTHON ?= python3
+CONFIG ?= signoff/snotrack.toml
+BENCH ?= sfdr
+CORNER ?= typ
+
+.PHONY: setup sim sfdr test pytest signoff step-check clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# one bench at one corner
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# main job: SFDR at typical
+sfdr: setup
+	signoff sim $(CONFIG) sfdr --corner typ
+
+# measurement tests, then the whole sign-off of every configuration
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build; status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
+	  cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	echo "Open items in signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+# SFDR at typical with the step limit halved, for the run-time record
+step-check:
+	signoff sim $(CONFIG) sfdr --corner typ --at step=20p
+	signoff sim $(CONFIG) sfdr --corner typ --at step=10p
+
+clean:
+	rm -rf build

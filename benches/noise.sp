@@ -1,0 +1,120 @@
+* Input-referred noise, sampled and hold terms
+.include ../circuits/snotrack.spice
+.include fixture.inc
+.option method=gear reltol=1e-4
+.param state=0 beta=0.85
+.param ref_xp=0.25 ref_xn=0.25 ref_gate_p=1.7 ref_gate_n=1.7
+
+vsupply vdd 0 {vdd}
+venable en 0 {vdd}
+vinput_p sourcep 0 {vdd/2}
+vinput_n sourcen 0 {vdd/2}
+
+* clock at the analysed state at DC; in the transient, six cycles and then that state
+vclock clocksource 0 dc {state*vdd} pwl(0 {vdd} 25n {vdd} 25.1n 0 50n 0 50.1n {vdd} 75n {vdd} 75.1n
++ 0 100n 0 100.1n {vdd} 125n {vdd} 125.1n 0 150n 0 150.1n {vdd} 175n {vdd} 175.1n 0 200n 0 200.1n
++ {vdd} 225n {vdd} 225.1n 0 250n 0 250.1n {vdd} 275n {vdd} 275.1n 0 300n 0 300.1n {state*vdd})
+
+* references for the x nodes and the S1 gates, which only capacitors hold; 1 Gohm on x, because
+* the OTA gate leakage across 1 Tohm moves the operating point by tens of millivolts, and
+* 10 Mohm on the gates, which leak more and still follow the input through Cb above 1 MHz
+* the common-mode loop has no DC path, so a servo through 1 Gohm holds the output
+* common mode at vocm in the operating point; its time constant is about 1 ms
+bservo cmc_level 0 v = v(xdut.xcore.vbcm) + 100*((v(outp) + v(outn))/2 - v(xdut.xcore.vocm))
+rref_cmc xdut.xcore.cmc cmc_level 1e9 noisy=0
+vref_xp xp_level 0 {ref_xp}
+rref_xp xdut.xcore.xp xp_level 1e9 noisy=0
+vref_xn xn_level 0 {ref_xn}
+rref_xn xdut.xcore.xn xn_level 1e9 noisy=0
+vref_gate_p gate_p_level 0 {ref_gate_p}
+rref_gate_p xdut.xcore.xsampler.xswitchp.gate gate_p_level 10meg noisy=0
+vref_gate_n gate_n_level 0 {ref_gate_n}
+rref_gate_n xdut.xcore.xsampler.xswitchn.gate gate_n_level 10meg noisy=0
+
+* charge frozen on x, referred to the input: q/Cs = v(x)/beta - v(a)
+bsampled sampled 0 v = (v(xdut.xcore.xp) - v(xdut.xcore.xn))/{beta} - (v(xdut.xcore.ap) - v(xdut.xcore.an))
+
+* input for the noise analyses, which report output noise only
+vnoise_input noise_input 0 dc 0 ac 1
+rnoise_input noise_input 0 1k noisy=0
+
+* differential test current into the a nodes, for beta in hold
+iprobe_p 0 xdut.xcore.ap dc 0 ac 0.5u
+iprobe_n 0 xdut.xcore.an dc 0 ac -0.5u
+
+* The enable latch of the clock generator holds either state while clk is high, and the
+* operating point settles it disabled. A noiseless pull-up keeps it enabled, as en is.
+rlatch xdut.xcore.xclkgen.enl vdd 1k noisy=0
+
+.ic v(xdut.xcore.cmc)=0.365 v(outp)={vdd/2} v(outn)={vdd/2}
+
+.control
+let op_cm_worst = 0
+let op_vgs_worst = 0
+let hold = 0
+let sampled = 0
+let settled_vgs_p = 0
+let settled_vgs_n = 0
+save v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.cmc) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.vocm)
++ v(xdut.xcore.xsampler.xswitchp.gate) v(xdut.xcore.xsampler.xswitchn.gate)
+foreach analysed 0 1
+  alterparam state=$analysed
+  reset
+  tran 100p 400n 0 100p
+
+* settled levels of the floating nodes
+  meas tran settled_xp find v(xdut.xcore.xp) at=399n
+  meas tran settled_xn find v(xdut.xcore.xn) at=399n
+  meas tran settled_gate_p find v(xdut.xcore.xsampler.xswitchp.gate) at=399n
+  meas tran settled_gate_n find v(xdut.xcore.xsampler.xswitchn.gate) at=399n
+  meas tran settled_in_p find v(inp) at=399n
+  meas tran settled_in_n find v(inn) at=399n
+  let settled_vgs_p = settled_gate_p - settled_in_p
+  let settled_vgs_n = settled_gate_n - settled_in_n
+  alterparam ref_xp=$&settled_xp
+  alterparam ref_xn=$&settled_xn
+  alterparam ref_gate_p=$&settled_gate_p
+  alterparam ref_gate_n=$&settled_gate_n
+  reset
+
+* operating point against the settled transient
+  op
+  let op_cm = 1000*abs((v(outp) + v(outn))/2 - v(xdut.xcore.vocm))
+  let op_vgs_p = 1000*abs(v(xdut.xcore.xsampler.xswitchp.gate) - v(inp) - settled_vgs_p)
+  let op_vgs_n = 1000*abs(v(xdut.xcore.xsampler.xswitchn.gate) - v(inn) - settled_vgs_n)
+  echo "state $analysed: output common mode off by $&op_cm mV, S1 gate-source off by $&op_vgs_p and $&op_vgs_n mV"
+  if op_cm > op_cm_worst
+    let op_cm_worst = op_cm
+  end
+  if $analysed = 1
+    if op_vgs_p > op_vgs_worst
+      let op_vgs_worst = op_vgs_p
+    end
+    if op_vgs_n > op_vgs_worst
+      let op_vgs_worst = op_vgs_n
+    end
+  end
+
+  if $analysed = 0
+* hold: feedback factor from the test current, then the output noise
+    ac lin 1 1meg 1meg
+    let beta_measured = abs((v(xdut.xcore.xp) - v(xdut.xcore.xn))/(v(xdut.xcore.ap) - v(xdut.xcore.an)))
+    echo "beta = $&beta_measured"
+    alterparam beta=$&beta_measured
+    reset
+    noise v(outp,outn) vnoise_input dec 20 100k 100g
+    let hold = onoise_total*1e6
+  else
+* track: charge that the x nodes will freeze
+    noise v(sampled) vnoise_input dec 20 100k 100g
+    let sampled = onoise_total*1e6
+  end
+end
+let total = sqrt(hold^2 + sampled^2)
+echo "op_cm_mv = $&op_cm_worst"
+echo "op_vgs_mv = $&op_vgs_worst"
+echo "hold_uv = $&hold"
+echo "sampled_uv = $&sampled"
+echo "noise_uv = $&total"
+.endc
+.end

@@ -1,0 +1,40 @@
+* SFDR at 141.875 MHz
+.include ../circuits/snotrack.spice
+.include fixture.inc
+.option method=gear reltol=1e-4
+.ic v(xdut.xcore.cmc)=0.365 v(outp)={vdd/2} v(outn)={vdd/2}
+.param step=20p
+
+vsupply vdd 0 {vdd}
+venable en 0 {vdd}
+vclock clocksource 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
+
+* 0.8 Vpp differential tone around vdd/2
+vtone_p sourcep 0 sin({vdd/2} 0.2 141.875meg 0 0 0)
+vtone_n sourcen 0 sin({vdd/2} -0.2 141.875meg 0 0 0)
+
+* step limit, read back through a source so that a run can halve it
+vstep step_limit 0 {step}
+
+.control
+op
+let limit = v(step_limit)
+echo "step limit $&limit s"
+save v(clk) v(outp) v(outn) v(xdut.xcore.vocm)
+tran $&limit 1800n 0 $&limit
+
+* common mode at the first sample, four warm-up cycles in
+let first = 25.05e-9 + 4*50e-9 + 22e-9
+meas tran out_cm find v(outp) at=$&first
+meas tran out_cmn find v(outn) at=$&first
+meas tran vocm_first find v(xdut.xcore.vocm) at=$&first
+let cm_error = 1000*abs((out_cm + out_cmn)/2 - vocm_first)
+echo "cm_error_mv = $&cm_error"
+
+* held samples for the spectrum
+let differential = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata sfdr_wave.txt v(clk) differential
+.endc
+.end

@@ -1,0 +1,75 @@
+* Bias and reference levels for the hold stage
+
+.subckt snotrack_bias ibias en vbp vbpc vbnc vbn vbcm vocm vcmi vdd vss
+
+* Enable inverter
+xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Reference diode
+* 20 uA at the OTA sink density
+xref ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
+
+* PMOS source level
+xmirp vbp ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
+xrefp refp vbp vdd vdd sg13_lv_pmos w=19.2u l=0.4u ng=4
+xrefpc vbp vbpc refp vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
+
+* PMOS cascode level
+xmirpc vbpc ibias vss vss sg13_lv_nmos w=4u l=1u
+* narrow diode, so vbpc sits a saturation voltage below the cascode gate level
+xdiopc vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=0.4u
+
+* NMOS cascode level
+xsrcnc refnc_p vbp vdd vdd sg13_lv_pmos w=9.6u l=0.4u ng=2
+xsrcncc vbnc vbpc refnc_p vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
+* narrow diode, so vbnc sits a saturation voltage above the cascode gate level
+xdionc vbnc vbnc vss vss sg13_lv_nmos w=1u l=0.85u
+
+* NMOS sink level
+xsrcn refn_p vbp vdd vdd sg13_lv_pmos w=19.2u l=0.4u ng=4
+xsrcnn vbn vbpc refn_p vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
+xrefnc vbn vbnc refn vss sg13_lv_nmos w=16u l=0.5u ng=4
+xrefn refn vbn vss vss sg13_lv_nmos w=16u l=1u ng=4
+
+* Common-mode control level
+* replica of the cmc-steered sinks at the same current density
+xsrccm refcm_p vbp vdd vdd sg13_lv_pmos w=9.6u l=0.4u ng=2
+xsrccmc vbcm vbpc refcm_p vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
+xrefcmc vbcm vbnc refcm vss sg13_lv_nmos w=8u l=0.5u ng=2
+xrefcm refcm vbcm vss vss sg13_lv_nmos w=4u l=0.5u
+
+* Power-down clamps
+xoffib ibias enb vss vss sg13_lv_nmos w=2u l=0.13u
+xoffbp vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xoffbpc vbpc en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xoffbnc vbnc enb vss vss sg13_lv_nmos w=1u l=0.13u
+xoffbn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u
+xoffbcm vbcm enb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* Reference divider
+* ten equal rppd units: vocm at 5/10, vcmi at 2/10 of vdd
+xr1 vdd div1 vss rppd w=1u l=4.6u
+xr2 div1 div2 vss rppd w=1u l=4.6u
+xr3 div2 div3 vss rppd w=1u l=4.6u
+xr4 div3 div4 vss rppd w=1u l=4.6u
+xr5 div4 vocm vss rppd w=1u l=4.6u
+xr6 vocm div6 vss rppd w=1u l=4.6u
+xr7 div6 div7 vss rppd w=1u l=4.6u
+xr8 div7 vcmi vss rppd w=1u l=4.6u
+xr9 vcmi div9 vss rppd w=1u l=4.6u
+xr10 div9 divoff vss rppd w=1u l=4.6u
+* wide, so its resistance stays under 1% of the bottom leg
+xoffdiv divoff en vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+
+* Decoupling
+xcbp vbp vdd cap_cmim w=30u l=30u
+xcbpc vbpc vdd cap_cmim w=30u l=30u
+xcbnc vbnc vss cap_cmim w=30u l=30u
+xcbn vbn vss cap_cmim w=30u l=30u
+xcbcm vbcm vss cap_cmim w=30u l=30u
+xcocm vocm vss cap_cmim w=60u l=60u
+* 20 pF keeps the 0.1 pC track-start kick near 5 mV
+xccmi vcmi vss cap_cmim w=116u l=116u
+
+.ends snotrack_bias

@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Coherent spectrum of the held samples"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_waveform(path):
+    """Read a wrdata file with one time column, the clock and the signal."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no waveform file {path}")
+    rows = []
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+
+    # skip the vector-name header that wrdata writes with wr_vecnames
+    start = 1 if lines[0].split() and lines[0].split()[0].lower() == "time" else 0
+    for number, line in enumerate(lines[start:], start + 1):
+        fields = line.split()
+        if len(fields) != 3:
+            raise MeasurementError(f"{path}:{number}: expected time, clock and signal, got {line!r}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    if len(data) < 2 or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time must rise over at least two points")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def falling_edges(time, clock):
+    """Times at which the clock falls through the middle of its swing."""
+    threshold = 0.5 * (clock.min() + clock.max())
+    above = clock > threshold
+    edges = []
+    for index in np.nonzero(above[:-1] & ~above[1:])[0]:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = clock[index], clock[index + 1]
+        edges.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(edges)
+
+
+def held_samples(time, clock, signal, delay, skip, count):
+    edges = falling_edges(time, clock)
+    if len(edges) < skip + count:
+        raise MeasurementError(f"{len(edges)} falling clock edges, {skip + count} needed")
+    instants = edges[skip:skip + count] + delay
+    if instants[-1] > time[-1]:
+        raise MeasurementError(f"last sample at {instants[-1]:.4g} s is after the end of the record")
+    return np.interp(instants, time, signal)
+
+
+def folded_bin(harmonic, fundamental, length):
+    index = (harmonic * fundamental) % length
+    return min(index, length - index)
+
+
+def spectrum_figures(samples):
+    """SFDR, HD2 and HD3 in dBc of a coherent record, without a window."""
+    length = len(samples)
+    if length < 8:
+        raise MeasurementError(f"{length} samples are too few for a spectrum")
+    power = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+    power[0] = 0.0
+    fundamental = int(np.argmax(power))
+    if fundamental == 0 or power[fundamental] == 0.0:
+        raise MeasurementError("the record holds no tone")
+
+    spurs = power.copy()
+    spurs[fundamental] = 0.0
+    worst = int(np.argmax(spurs))
+    floor = power[fundamental] * 1e-30
+
+    def dbc(index):
+        return 10.0 * math.log10(max(power[index], floor) / power[fundamental])
+
+    return {
+        "fundamental_bin": fundamental,
+        "fundamental_amplitude": 2.0 * math.sqrt(power[fundamental]) / length,
+        "worst_bin": worst,
+        "sfdr_dbc": -dbc(worst),
+        "hd2_dbc": dbc(folded_bin(2, fundamental, length)),
+        "hd3_dbc": dbc(folded_bin(3, fundamental, length)),
+    }
+
+
+def parse_time(text):
+    suffixes = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    if text and text[-1] in suffixes:
+        return float(text[:-1]) * suffixes[text[-1]]
+    return float(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="SFDR of held samples read after each falling clock edge")
+    parser.add_argument("--wave", required=True, help="wrdata file: time, clock, differential output")
+    parser.add_argument("--delay", default="22n", help="sampling delay after the falling clock edge")
+    parser.add_argument("--skip", type=int, default=4, help="falling edges of warm-up to skip")
+    parser.add_argument("--samples", type=int, default=32, help="samples in the coherent record")
+    args = parser.parse_args(argv)
+
+    path = args.wave
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    try:
+        time, clock, signal = read_waveform(path)
+        samples = held_samples(time, clock, signal, parse_time(args.delay), args.skip, args.samples)
+        figures = spectrum_figures(samples)
+    except MeasurementError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+
+    print(f"spectrum: {args.samples} samples, tone in bin {figures['fundamental_bin']} "
+          f"at {figures['fundamental_amplitude']:.4f} V, worst spur in bin {figures['worst_bin']}")
+    for name in ("sfdr_dbc", "hd2_dbc", "hd3_dbc"):
+        print(f"{name} = {figures[name]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
