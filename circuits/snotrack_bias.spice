@@ -49,7 +49,7 @@ xoffbcm vbcm enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * Reference divider
 * ten equal rppd units: vocm at 5/10, vcmi at 2/10 of vdd
-xr1 vdd div1 vss rppd w=1u l=4.6u
+xr1 divon div1 vss rppd w=1u l=4.6u
 xr2 div1 div2 vss rppd w=1u l=4.6u
 xr3 div2 div3 vss rppd w=1u l=4.6u
 xr4 div3 div4 vss rppd w=1u l=4.6u
@@ -58,9 +58,12 @@ xr6 vocm div6 vss rppd w=1u l=4.6u
 xr7 div6 div7 vss rppd w=1u l=4.6u
 xr8 div7 vcmi vss rppd w=1u l=4.6u
 xr9 vcmi div9 vss rppd w=1u l=4.6u
-xr10 div9 divoff vss rppd w=1u l=4.6u
-* wide, so its resistance stays under 1% of the bottom leg
-xoffdiv divoff en vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xr10 div9 vss vss rppd w=1u l=4.6u
+* The switch sits at the top, so vocm and vcmi fall to vss when disabled. Switched at the
+* bottom they rose to vdd, charged the CMFB refresh capacitors to the full supply, and the
+* first track phase after enable pushed cmc below ground.
+* wide, so its resistance stays under 1% of the divider
+xondiv divon enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
 * Decoupling
 xcbp vbp vdd cap_cmim w=30u l=30u

@@ -6,9 +6,9 @@
 xswitchp inp ap phi1 phi1b vdd vss snotrack_bootstrap
 xswitchn inn an phi1 phi1b vdd vss snotrack_bootstrap
 
-* sampling capacitors, 0.5 pF each
-xcsp xp ap cap_cmim w=18.26u l=18.26u
-xcsn xn an cap_cmim w=18.26u l=18.26u
+* sampling capacitors, 0.6 pF each for the noise budget
+xcsp xp ap cap_cmim w=20u l=20u
+xcsn xn an cap_cmim w=20u l=20u
 
 * feedthrough replicas
 * Each replica is an S1 held off and fed from the opposite input, so the drain-source
