@@ -12,29 +12,31 @@ xref ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
 
 * PMOS source level
 xmirp vbp ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
-xrefp refp vbp vdd vdd sg13_lv_pmos w=19.2u l=0.4u ng=4
+* 20 uA at a high density, so the OTA sources and tail run near 0.2 V saturation voltage
+xrefp refp vbp vdd vdd sg13_lv_pmos w=9.6u l=0.6u ng=2
 xrefpc vbp vbpc refp vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
 
 * PMOS cascode level
 xmirpc vbpc ibias vss vss sg13_lv_nmos w=4u l=1u
-* narrow diode, so vbpc sits a saturation voltage below the cascode gate level
-xdiopc vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=0.4u
+* narrow long diode, so vbpc clears the 0.2 V source saturation voltage
+xdiopc vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=0.6u
 
 * NMOS cascode level
-xsrcnc refnc_p vbp vdd vdd sg13_lv_pmos w=9.6u l=0.4u ng=2
+xsrcnc refnc_p vbp vdd vdd sg13_lv_pmos w=4.8u l=0.6u
 xsrcncc vbnc vbpc refnc_p vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-* narrow diode, so vbnc sits a saturation voltage above the cascode gate level
-xdionc vbnc vbnc vss vss sg13_lv_nmos w=1u l=0.85u
+* narrow long diode, so vbnc clears the 0.2 V sink saturation voltage
+xdionc vbnc vbnc vss vss sg13_lv_nmos w=1u l=1.5u
 
 * NMOS sink level
-xsrcn refn_p vbp vdd vdd sg13_lv_pmos w=19.2u l=0.4u ng=4
+xsrcn refn_p vbp vdd vdd sg13_lv_pmos w=9.6u l=0.6u ng=2
 xsrcnn vbn vbpc refn_p vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
 xrefnc vbn vbnc refn vss sg13_lv_nmos w=16u l=0.5u ng=4
-xrefn refn vbn vss vss sg13_lv_nmos w=16u l=1u ng=4
+* one finger of the fold sinks, for their 0.2 V saturation voltage
+xrefn refn vbn vss vss sg13_lv_nmos w=4u l=1u
 
 * Common-mode control level
 * replica of the cmc-steered sinks at the same current density
-xsrccm refcm_p vbp vdd vdd sg13_lv_pmos w=9.6u l=0.4u ng=2
+xsrccm refcm_p vbp vdd vdd sg13_lv_pmos w=4.8u l=0.6u
 xsrccmc vbcm vbpc refcm_p vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
 xrefcmc vbcm vbnc refcm vss sg13_lv_nmos w=8u l=0.5u ng=2
 xrefcm refcm vbcm vss vss sg13_lv_nmos w=4u l=0.5u

@@ -3,33 +3,39 @@
 .subckt snotrack_ota inp inn outp outn cmc vbp vbpc vbnc vbn vdd vss
 
 * Tail and input pair
-* about 490 uA, same finger and length as the output sources
-* Four fingers short of twice the sources, because its larger Vds adds channel-length current and would unbalance the fold.
-xtail tail vbp vdd vdd sg13_lv_pmos w=364.8u l=0.4u ng=76
-* 2.3 mS each at slow; bulk on the tail for headroom at low vcmi
-xinp foldn inp tail tail sg13_lv_pmos w=64u l=0.25u ng=8
-xinn foldp inn tail tail sg13_lv_pmos w=64u l=0.25u ng=8
+* about 550 uA, same finger and length as the output sources
+xtail tail vbp vdd vdd sg13_lv_pmos w=235.2u l=0.6u ng=49
+* Short and wide for weak inversion, so the pair loads each x node with little
+* more than 50 fF and the feedback factor stays near 0.84.
+xinp foldn inp tail tail sg13_lv_pmos w=64u l=0.15u ng=16
+xinn foldp inn tail tail sg13_lv_pmos w=64u l=0.15u ng=16
 
 * Fold sinks
-* about 420 uA each, long for output resistance
-xsinkn foldn vbn vss vss sg13_lv_nmos w=280u l=1u ng=70
-xsinkp foldp vbn vss vss sg13_lv_nmos w=280u l=1u ng=70
-* 50 uA each steered by cmc, kept small so the sense capacitors dominate the cmc node
-* The output common mode sits at vocm when cmc equals vbcm (about 0.36 V typical), which the bias block makes on a replica of these devices.
+* about 360 uA each at 0.2 V saturation voltage, so their gm stays near that of the pair
+xsinkn foldn vbn vss vss sg13_lv_nmos w=64u l=1u ng=16
+xsinkp foldp vbn vss vss sg13_lv_nmos w=64u l=1u ng=16
+* 50 uA each steered by cmc
+* The output common mode sits at vocm when cmc equals vbcm, which the bias block makes on a replica of these devices.
 xcmn foldn cmc vss vss sg13_lv_nmos w=20u l=0.5u ng=5
 xcmp foldp cmc vss vss sg13_lv_nmos w=20u l=0.5u ng=5
 
 * NMOS cascodes
-xncn outn vbnc foldn vss sg13_lv_nmos w=160u l=0.5u ng=40
-xncp outp vbnc foldp vss sg13_lv_nmos w=160u l=0.5u ng=40
+xncn outn vbnc foldn vss sg13_lv_nmos w=128u l=0.5u ng=32
+xncp outp vbnc foldp vss sg13_lv_nmos w=128u l=0.5u ng=32
 
 * PMOS cascodes
-xpcn outn vbpc srcn vdd sg13_lv_pmos w=192u l=0.5u ng=40
-xpcp outp vbpc srcp vdd sg13_lv_pmos w=192u l=0.5u ng=40
+xpcn outn vbpc srcn vdd sg13_lv_pmos w=144u l=0.5u ng=30
+xpcp outp vbpc srcp vdd sg13_lv_pmos w=144u l=0.5u ng=30
 
 * PMOS sources
-* about 235 uA each at typical
-xsrcn srcn vbp vdd vdd sg13_lv_pmos w=192u l=0.4u ng=40
-xsrcp srcp vbp vdd vdd sg13_lv_pmos w=192u l=0.4u ng=40
+* about 130 uA each, enough to slew the output 0.2 V in 5 ns
+xsrcn srcn vbp vdd vdd sg13_lv_pmos w=57.6u l=0.6u ng=12
+xsrcp srcp vbp vdd vdd sg13_lv_pmos w=57.6u l=0.6u ng=12
+
+* Output noise limiting
+* 1 pF per side narrows the hold bandwidth, which cuts the integrated OTA and S3
+* noise by a third. Settling at slow still finishes in 14 ns.
+xcoutp outp vss cap_cmim w=28.3u l=28.3u
+xcoutn outn vss cap_cmim w=28.3u l=28.3u
 
 .ends snotrack_ota
