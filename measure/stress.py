@@ -16,6 +16,7 @@ class MeasurementError(Exception):
 GROUND = {"0", "gnd"}
 LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(\S+)\s+(.*)$")
 MOS_MODEL = re.compile(r"(nmos|pmos)", re.IGNORECASE)
+JUNCTION = re.compile(r"(?<![\w.])(as|ad|ps|pd)\s*=\s*(\S+)", re.IGNORECASE)
 
 
 def read_raw(path):
@@ -84,7 +85,7 @@ def read_raw(path):
 
 
 def read_devices(path):
-    """MOS instances of an expanded ngspice listing, with their d g s b nodes."""
+    """MOS instances of an expanded ngspice listing, with their d g s b nodes and junction sizes."""
     if not os.path.isfile(path):
         raise MeasurementError(f"no netlist listing {path}")
     devices = []
@@ -98,7 +99,13 @@ def read_devices(path):
                 continue
             if len(rest) < 5 or not MOS_MODEL.search(rest[4]):
                 raise MeasurementError(f"{path}: cannot read device line {line.strip()[:120]!r}")
-            devices.append((name, [node.lower() for node in rest[:4]]))
+            areas = {}
+            for key, value in JUNCTION.findall(match.group(2)):
+                try:
+                    areas[key.lower()] = float(value)
+                except ValueError:
+                    raise MeasurementError(f"{path}: unreadable {key} of {name}") from None
+            devices.append((name, [node.lower() for node in rest[:4]], areas))
     if not devices:
         raise MeasurementError(f"{path}: no MOS device in the listing")
     return devices
@@ -119,13 +126,19 @@ def device_stress(vectors, devices):
         raise MeasurementError("the raw file has no time vector")
     time = vectors["time"]
     results = []
-    for name, (drain, gate, source, _body) in devices:
+    for name, (drain, gate, source, _body), _areas in devices:
         vd, vg, vs = (node_voltage(vectors, node, len(time)) for node in (drain, gate, source))
         for pair, difference in (("vgs", vg - vs), ("vgd", vg - vd), ("vds", vd - vs)):
             index = int(np.argmax(np.abs(difference)))
             results.append((abs(float(difference[index])), name, pair, float(time[index])))
     results.sort(key=lambda item: item[0], reverse=True)
     return results
+
+
+def missing_junctions(devices):
+    """Devices whose drain or source area or perimeter is absent or zero."""
+    return [name for name, _, areas in devices
+            if any(areas.get(key, 0.0) <= 0.0 for key in ("as", "ad", "ps", "pd"))]
 
 
 def main(argv=None):
@@ -139,13 +152,14 @@ def main(argv=None):
     raw = os.path.join(base, args.raw) if base and not os.path.isabs(args.raw) else args.raw
     listing = os.path.join(base, args.listing) if base and not os.path.isabs(args.listing) else args.listing
     try:
-        results = device_stress(read_raw(raw), read_devices(listing))
+        devices = read_devices(listing)
+        results = device_stress(read_raw(raw), devices)
     except MeasurementError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
 
-    devices = len({name for _, name, _, _ in results})
-    print(f"stress: {devices} devices read")
+    count = len({name for _, name, _, _ in results})
+    print(f"stress: {count} devices read")
     seen = set()
     for value, name, pair, when in results:
         if name in seen:
@@ -154,7 +168,11 @@ def main(argv=None):
         print(f"stress: {name} {pair} {value:.4f} V at {when * 1e9:.3f} ns")
         if len(seen) == args.top:
             break
+    missing = missing_junctions(devices)
+    for name in missing[:args.top]:
+        print(f"stress: {name} has no junction area or perimeter")
     print(f"vmax_v = {results[0][0]:.4f}")
+    print(f"junctions_missing = {len(missing)}")
     return 0
 
 

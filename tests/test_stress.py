@@ -40,7 +40,10 @@ def write_listing(path, devices):
     lines = ["\t* stress test", "", "  12 : vdd vdd 0 1.2",
              "  14 : n.x1.xr.nr1 x1.a x1.bn vdd x1.dt x1.xr:res_rppd w=1e-6 l=1e-6"]
     for number, (name, nodes, model) in enumerate(devices, 20):
-        lines.append(f"  {number} : {name} {' '.join(nodes)} {model} w=1e-06 l=1.3e-07 nf=1")
+        sizes = "as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06"
+        if name.endswith("bare"):
+            sizes = "as=0 ad=3.4e-13 ps=0 pd=2.68e-06"
+        lines.append(f"  {number} : {name} {' '.join(nodes)} {model} w=1e-06 l=1.3e-07 nf=1 {sizes}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -117,6 +120,16 @@ def test_drain_peak_at_its_own_time(tmp_path, capsys):
     assert "vgd 1.4000 V at 6.000 ns" in out
 
 
+def test_junction_areas_counted(tmp_path, capsys):
+    bare = ("n.x1.xm3.bare", ["x1.d", "x1.g", "x1.s", "x1.b"], "x1.xm3:sg13g2_lv_nmos_psp")
+    assert run(tmp_path, [NMOS, PMOS]) == 0
+    assert "junctions_missing = 0" in capsys.readouterr().out
+    assert run(tmp_path, [NMOS, bare, PMOS]) == 0
+    out = capsys.readouterr().out
+    assert "junctions_missing = 1" in out
+    assert "n.x1.xm3.bare has no junction area" in out
+
+
 def test_ascii_raw(tmp_path, capsys):
     assert run(tmp_path, [NMOS], binary=False) == 0
     assert figure(capsys.readouterr().out) == pytest.approx(1.21, abs=1e-6)
@@ -187,6 +200,7 @@ write stress.raw
                         "--listing", str(tmp_path / "expanded.txt")]) == 0
     out = capsys.readouterr().out
     assert "2 devices read" in out
+    assert "junctions_missing = 0" in out
     assert figure(out) == pytest.approx(1.35, abs=2e-3)
     assert "n.x1.xn.nsg13_lv_nmos vgd 1.35" in out
     assert "n.x1.xp.nsg13_lv_pmos vgd 1.35" in out
