@@ -36,8 +36,8 @@ signoff:
 
 # SFDR at typical with the step limit halved, for the run-time record
 step-check:
-	signoff sim $(CONFIG) sfdr --corner typ --at step=20p
 	signoff sim $(CONFIG) sfdr --corner typ --at step=10p
+	signoff sim $(CONFIG) sfdr --corner typ --at step=5p
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 .include fixture.inc
 .option method=gear reltol=1e-4
 .ic v(xdut.xcore.cmc)=0.365 v(outp)={vdd/2} v(outn)={vdd/2}
-.param step=20p
+.param step=10p
 
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}

@@ -48,6 +48,12 @@ xoffbpc vbpc en vdd vdd sg13_lv_pmos w=2u l=0.13u
 xoffbnc vbnc enb vss vss sg13_lv_nmos w=1u l=0.13u
 xoffbn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u
 xoffbcm vbcm enb vss vss sg13_lv_nmos w=1u l=0.13u
+* The nodes between the PMOS mirrors and their cascodes float when disabled, and
+* the end of a supply ramp carried them 0.1 V above vdd. These hold them at vdd.
+xoffrp refp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffrnc refnc_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffrn refn_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffrcm refcm_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * Reference divider
 * ten equal rppd units: vocm at 5/10, vcmi at 2/10 of vdd
@@ -66,13 +72,18 @@ xr10 div9 vss vss rppd w=1u l=4.6u
 * first track phase after enable pushed cmc below ground.
 * wide, so its resistance stays under 1% of the divider
 xondiv divon enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
+* 1 pF holds the divider top while the switch gate falls at enable, which otherwise
+* kicks it below ground and puts 1.48 V across the switch at fast
+xcdivon divon vss cap_cmim w=26u l=26u
 
 * Decoupling
-xcbp vbp vdd cap_cmim w=30u l=30u
-xcbpc vbpc vdd cap_cmim w=30u l=30u
-xcbnc vbnc vss cap_cmim w=30u l=30u
-xcbn vbn vss cap_cmim w=30u l=30u
-xcbcm vbcm vss cap_cmim w=30u l=30u
+* 0.5 pF per bias line, so the mirrors settle within about 20 ns of enable and the OTA is
+* biased by the first hold phase
+xcbp vbp vdd cap_cmim w=18u l=18u
+xcbpc vbpc vdd cap_cmim w=18u l=18u
+xcbnc vbnc vss cap_cmim w=18u l=18u
+xcbn vbn vss cap_cmim w=18u l=18u
+xcbcm vbcm vss cap_cmim w=18u l=18u
 xcocm vocm vss cap_cmim w=60u l=60u
 * 20 pF keeps the 0.1 pC track-start kick near 5 mV
 xccmi vcmi vss cap_cmim w=116u l=116u

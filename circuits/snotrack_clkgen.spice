@@ -2,70 +2,96 @@
 
 .subckt snotrack_clkgen clk en phi1 phi1b phi1e phi2 phi2b vdd vss
 
+* Every stack below has its static input next to the rail and its clocked
+* input next to the output, and every weakly driven node carries a MIM load.
+* Both keep each node within 30 mV of the rails at fast, where a clock edge
+* of 20 to 60 ps would otherwise kick a floating or weak node 0.2 to 0.4 V
+* past a rail through the gate-drain and channel capacitance it sees.
+
 * clock input
 * strong pull-up, the falling clk edge starts the sampling path
 xi0n clkb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xi0p clkb clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-* minimum, drives the latch and the hold request only
+* drives the latch and the hold request only
 xi1n clkbuf clkb vss vss sg13_lv_nmos w=1u l=0.13u
 xi1p clkbuf clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* 37 fF, holds the clkb kick on clkbuf under 30 mV
+xcclkbuf clkbuf vss cap_cmim w=5u l=5u
 
 * enable latch
 * The latch is open while clk is low, so en can only start a track at a clk
-* rising edge. The gates below also take en itself, to park at once when en
-* falls.
-* minimum logic
+* rising edge. xe4n clears enl as soon as en falls, so the gates below need
+* only enl to park the phases.
 xe0n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xe0p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-* minimum clocked inverter
-xe1n1 ena clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xe1n2 enl enb ena vss sg13_lv_nmos w=0.5u l=0.13u
-xe1p1 enc clkbuf vdd vdd sg13_lv_pmos w=1u l=0.13u
-xe1p2 enl enb enc vdd sg13_lv_pmos w=1u l=0.13u
-* minimum logic
+xcenb enb vss cap_cmim w=3u l=3u
+* clocked inverter, data at the rails
+xe1n1 ena enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xe1n2 enl clkb ena vss sg13_lv_nmos w=0.5u l=0.13u
+xe1p1 enc enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xe1p2 enl clkbuf enc vdd sg13_lv_pmos w=1u l=0.13u
+xcena ena vss cap_cmim w=4u l=4u
+* enc floats at vdd while clk is high and en falls
+xcenc enc vss cap_cmim w=5u l=5u
+* clear, overrides the keeper
+xe4n enl enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcenl enl vss cap_cmim w=3u l=3u
 xe2n enlb enl vss vss sg13_lv_nmos w=0.5u l=0.13u
 xe2p enlb enl vdd vdd sg13_lv_pmos w=1u l=0.13u
 * weak keeper, closed while clk is high
-xe3n1 eka clkbuf vss vss sg13_lv_nmos w=0.3u l=0.13u
-xe3n2 enl enlb eka vss sg13_lv_nmos w=0.3u l=0.3u
-xe3p1 ekc clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xe3p2 enl enlb ekc vdd sg13_lv_pmos w=0.3u l=0.3u
+xe3n1 eka enlb vss vss sg13_lv_nmos w=0.3u l=0.3u
+xe3n2 enl clkbuf eka vss sg13_lv_nmos w=0.3u l=0.13u
+xe3p1 ekc enlb vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+xe3p2 enl clkb ekc vdd sg13_lv_pmos w=0.3u l=0.13u
+xceka eka vss cap_cmim w=4u l=4u
+xcekc ekc vss cap_cmim w=4u l=4u
 
 * hold request
-* three-high stack for a quick fall at the clk rising edge
-xh0n1 hta clkbuf vss vss sg13_lv_nmos w=2u l=0.13u
-xh0n2 htb en hta vss sg13_lv_nmos w=2u l=0.13u
-xh0n3 holdreq enl htb vss sg13_lv_nmos w=2u l=0.13u
+* clkbuf next to the output for a quick fall at the clk rising edge
+xh0n1 hta enl vss vss sg13_lv_nmos w=2u l=0.13u
+xh0n2 holdreq clkbuf hta vss sg13_lv_nmos w=2u l=0.13u
+* Precharge hta to vdd while enl is low. Left floating, it would be kicked
+* below ground when enl falls with clkbuf low.
+xh0p4 hta enl vdd vdd sg13_lv_pmos w=1u l=0.13u
+xchta hta vss cap_cmim w=3u l=3u
 * small, the rise waits for phi1 anyway
 xh0p1 holdreq clkbuf vdd vdd sg13_lv_pmos w=1u l=0.13u
-xh0p2 holdreq en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xh0p3 holdreq enl vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcholdreq holdreq vss cap_cmim w=4u l=4u
 
 * track block, low once phi2 is off
+xm0n1 mga enl vss vss sg13_lv_nmos w=3u l=0.13u
+xm0n2 trackblock phi2off mga vss sg13_lv_nmos w=3u l=0.13u
+* precharge, as for hta
+xm0p4 mga enl vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * small, the track start is not critical
-xm0n1 mga en vss vss sg13_lv_nmos w=1.5u l=0.13u
-xm0n2 mgb enl mga vss sg13_lv_nmos w=1.5u l=0.13u
-xm0n3 trackblock phi2off mgb vss sg13_lv_nmos w=1.5u l=0.13u
-xm0p1 trackblock en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm0p2 trackblock enl vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm0p3 trackblock phi2off vdd vdd sg13_lv_pmos w=1u l=0.13u
+xctrackblock trackblock vss cap_cmim w=4u l=4u
 
 * phi1e driver
 * The sampling edge is two gates from the pin. clkb pulls phi1e low through a
 * single NMOS sized for a 25 ps edge into the S2 gates.
 xn0n1 phi1e clkb vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-* small, pulls down only when en falls
-xn0n2 phi1e trackblock vss vss sg13_lv_nmos w=1u l=0.13u
-* series pull-up, rise is not critical
-xn0p1 n0a clkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xn0p2 phi1e trackblock n0a vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* holds phi1e low in hold and pulls it down when en falls
+xn0n2 phi1e trackblock vss vss sg13_lv_nmos w=3u l=0.13u
+* Series pull-up with trackblock next to vdd, so that n0a stays at vdd on the
+* falling clk edge and phi1e does not kick trackblock.
+xn0p1 n0a trackblock vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xn0p2 phi1e clkb n0a vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* clamps n0a to ground while trackblock is high
+xn0n3 n0a trackblock vss vss sg13_lv_nmos w=2u l=0.13u
+xcn0a n0a vss cap_cmim w=5u l=5u
+* 54 fF, holds phi1e when the sampler kicks it at track start
+xcphi1e phi1e vss cap_cmim w=6u l=6u
 
 * phi1 delay
-* long channels set phi1 0.37 ns after phi1e at typ, 0.27 ns at fast
-xd1n phi1dn phi1e vss vss sg13_lv_nmos w=0.5u l=0.25u
-xd1p phi1dn phi1e vdd vdd sg13_lv_pmos w=1u l=0.25u
-xd2n phi1d phi1dn vss vss sg13_lv_nmos w=0.7u l=0.25u
-xd2p phi1d phi1dn vdd vdd sg13_lv_pmos w=1.4u l=0.25u
+* MIM load sets phi1 about 0.33 ns after phi1e at fast
+xd1n phi1dn phi1e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd1p phi1dn phi1e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcphi1dn phi1dn vss cap_cmim w=3u l=3u
+xd2n phi1d phi1dn vss vss sg13_lv_nmos w=0.7u l=0.13u
+xd2p phi1d phi1dn vdd vdd sg13_lv_pmos w=1.4u l=0.13u
 
 * phi1 and phi1b drivers
 * The always-on pass gate matches the extra inverter on the phi1 side, and
@@ -84,16 +110,19 @@ xb2n phi1b phi1pass vss vss sg13_lv_nmos w=4u l=0.13u
 xb2p phi1b phi1pass vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * phi1 off sense
-* long channels add about 0.1 ns of dead time before phi2
-xf0n phi1off phi1 vss vss sg13_lv_nmos w=0.5u l=0.4u
-xf0p phi1off phi1 vdd vdd sg13_lv_pmos w=1u l=0.4u
+* MIM load adds dead time before phi2 and holds the holdb kick
+xf0n phi1off phi1 vss vss sg13_lv_nmos w=1u l=0.13u
+xf0p phi1off phi1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xcphi1off phi1off vss cap_cmim w=5u l=5u
 
 * hold gate, low once phi1 is off and hold is requested
 * small, drives one predriver
 xg0n1 n2a holdreq vss vss sg13_lv_nmos w=2u l=0.13u
-xg0n2 holdb phi1off n2a vss sg13_lv_nmos w=2u l=0.13u
+xg0n2 holdb phi1off n2a vss sg13_lv_nmos w=1u l=0.13u
 xg0p1 holdb holdreq vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xg0p2 holdb phi1off vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xg0p2 holdb phi1off vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcn2a n2a vss cap_cmim w=3u l=3u
+xcholdb holdb vss cap_cmim w=3u l=3u
 
 * phi2 and phi2b drivers
 * splits into the phi2 predriver and the phi2b pass gate
@@ -113,10 +142,12 @@ xd3n phi2b phi2pass vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xd3p phi2b phi2pass vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * phi2 off sense
-* long channels hold phi1e 0.3 ns behind phi2 at fast
-xf1n phi2offb phi2b vss vss sg13_lv_nmos w=0.5u l=0.6u
-xf1p phi2offb phi2b vdd vdd sg13_lv_pmos w=1u l=0.6u
-xf2n phi2off phi2offb vss vss sg13_lv_nmos w=0.5u l=0.6u
-xf2p phi2off phi2offb vdd vdd sg13_lv_pmos w=1u l=0.6u
+* MIM loads hold phi1e about 0.45 ns behind phi2 at fast
+xf1n phi2offb phi2b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xf1p phi2offb phi2b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcphi2offb phi2offb vss cap_cmim w=4u l=4u
+xf2n phi2off phi2offb vss vss sg13_lv_nmos w=1u l=0.13u
+xf2p phi2off phi2offb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xcphi2off phi2off vss cap_cmim w=4u l=4u
 
 .ends snotrack_clkgen

@@ -123,18 +123,11 @@ def test_missing_file_fails(tmp_path):
     assert run(tmp_path / "absent.txt") == 1
 
 
-def test_garbled_line_fails(tmp_path):
+@pytest.mark.parametrize("row, line", [(40, "1.0e-8 0.0 nan?"), (200, "1.0e-7 0.0 nan")])
+def test_garbled_or_not_finite_line_fails(tmp_path, row, line):
     path = write_wave(tmp_path / "wave.txt", with_warmup(tone_record()))
     lines = path.read_text().splitlines()
-    lines[40] = "1.0e-8 0.0 nan?"
-    path.write_text("\n".join(lines) + "\n")
-    assert run(path) == 1
-
-
-def test_not_finite_value_fails(tmp_path):
-    path = write_wave(tmp_path / "wave.txt", with_warmup(tone_record()))
-    lines = path.read_text().splitlines()
-    lines[200] = "1.0e-7 0.0 nan"
+    lines[row] = line
     path.write_text("\n".join(lines) + "\n")
     assert run(path) == 1
 

@@ -31,7 +31,7 @@ Two commands do all the set-up on a fresh machine. Each first installs the Pytho
 | `make sfdr` | the main job: the SFDR bench at the typical corner (about 5 minutes on one thread) |
 | `make test` | the tests: the measurement tests, then `signoff run` on every configuration in `signoff/`, and the pending list (the whole of CI) |
 
-`make sim BENCH=settle CORNER=slow` runs one bench at one corner, and `make step-check` runs the SFDR bench with the step limit at 20 ps and at 10 ps.
+`make sim BENCH=settle CORNER=slow` runs one bench at one corner, and `make step-check` runs the SFDR bench with the step limit at 10 ps and at 5 ps.
 
 ## Ports
 

@@ -18,6 +18,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **S3 at 160 um pulled node a to −1.44 V at the end of hold** (vstress at fast). Its channel charge went into node a, which floats until S1 turns on, and the kick also coupled into the phase lines. The hold loop hardly needs a low S3 resistance (150 ohm against 0.5 pF is 75 ps), so S3 is now 40 um, about 500 ohm at slow_cold, which puts a pole near 600 MHz into the hold loop.
 - **phi1b was 28 to 64 ps late** against phi1 with its real load. Its pass gate and driver were enlarged, and phi1b now leads by 15 to 24 ps.
 - **Only 81 ps of dead time into hold at fast**, because phi2 was gated straight from phi1b. phi2 now waits on an inverter that senses phi1 itself (202 ps at fast).
+- **Clock-generator nodes swung up to 0.39 V past the rails at fast** (vstress, 1.64 V across xe3n2). Floating stack midpoints were kicked when a gate next to them switched, and long-channel delay inverters could not hold their outputs against the devices they drive (phi1off reached 1.60 V, trackblock −0.28 V). In every stack the slow input now sits next to the rail and the clocked input next to the output, the enable latch is cleared by en directly so that the three-high stacks became two-high, stack midpoints are precharged while disabled, the delays use short-channel inverters with MIM loads, and small MIM loads (13 to 54 fF) hold the remaining weak nodes. The worst clock-generator device is now 1.35 V.
 
 ## Hold stage and bias
 
@@ -25,9 +26,18 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **vbpc sat at 0.22 V** and put the PMOS sources in triode. The vbpc and vbnc diodes were resized.
 - **The OTA tail drew 12% too much** at its larger Vds and pushed cmc 15 mV off vbcm. The tail was trimmed by four fingers.
 - **The common-mode feedback needed about 20 cycles** to remove a 0.45 V error with a refresh capacitor of half the sense capacitor. The refresh capacitor is now twice the sense capacitor, and the error falls about threefold per cycle.
+- **Hold noise was 160 uVrms against about 110 that the budget leaves** (noise at typ, 70 C), and β was 0.75. The fold sinks had 2.4 times the gm of the input pair, the PMOS sources added as much again, and the 64/0.25 um input pair loaded each x node with 0.17 pF. The sinks and sources now run at lower gm and higher saturation voltage, the input pair is 64/0.15 um in weak inversion, Cs is 0.6 pF, and 1 pF on each OTA output narrows the hold bandwidth. Hold noise is now 101 uVrms and β 0.83.
+- **A wider input pair lost β without lowering the noise** (80/0.15 um gave β 0.81), so the pair stayed at 64 um.
+- **A 48-finger tail left cmc 11 mV below vbcm at slow,** because the tail loses current at low Vds. A 49th finger brought the offset to 2 mV.
 - **The first track phase after enable pushed cmc 0.36 V below ground** (vstress at fast, 1.68 V on the cmc devices). With en low, the divider was switched off at its bottom, so vocm and vcmi floated to vdd, and the refresh capacitors charged to the full supply. The divider is now switched at its top, so these levels fall to vss when disabled.
+
+- **The divider switch saw 1.48 V at enable** (vstress at fast). Its gate fell fast and kicked the divider top below ground through the gate-drain capacitance of the 40 um device. 1 pF on the divider top holds it.
+- **The OTA input pair saw 1.42 V in the first hold after enable** (vstress at fast). The bias lines, each with 1.35 pF of decoupling and charged by 20 uA, were still settling, so the fold sinks were off and the tail sat at 1.3 V while the x node dipped below ground at the start of hold. The decoupling is now 0.5 pF per line.
+
+- **Bias cascode PMOS saw 1.42 V at the end of the supply ramp** (vstress at fast). With en low, the nodes between the PMOS mirrors and their cascodes float, and the end of the ramp carried them 0.1 V above vdd. Small PMOS clamps hold them at vdd while disabled.
 
 ## Benches
 
 - **The DC operating point of the noise bench had S1 nearly off in track.** The enable latch of the clock generator holds either state while clk is high, and the operating point settled it disabled, so the phases sat in hold. The bench pulls that latch node up through a noiseless 1 kohm, as en does.
 - **Operating points with 1 Tohm references were off by tens of millivolts to volts,** because the gate leakage of the OTA inputs and of the bootstrap devices flows through them. The x nodes take 1 Gohm references, the S1 gates 10 Mohm, and cmc a DC-only servo through 1 Gohm that holds the output common mode at vocm.
+- **The SFDR moved 1.9 dB when the step limit was halved from 20 ps** (sfdr at typ: 84.8 dBc at 20 ps in 278 s, 83.0 dBc at 10 ps in 402 s, 82.9 dBc at 5 ps in 649 s, one thread each). The bench uses 10 ps, where halving moves the SFDR by 0.1 dB. The run then takes about 6.7 minutes, over the 5-minute aim.
