@@ -4,6 +4,7 @@
 .option method=gear reltol=1e-4
 .ic v(xdut.xcore.cmc)=0.365 v(outp)={vdd/2} v(outn)={vdd/2}
 .param step=10p
+.csparam limit={step}
 
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
@@ -13,12 +14,7 @@ vclock clocksource 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
 vtone_p sourcep 0 sin({vdd/2} 0.2 141.875meg 0 0 0)
 vtone_n sourcen 0 sin({vdd/2} -0.2 141.875meg 0 0 0)
 
-* step limit, read back through a source so that a run can halve it
-vstep step_limit 0 {step}
-
 .control
-op
-let limit = v(step_limit)
 echo "step limit $&limit s"
 save v(clk) v(outp) v(outn) v(xdut.xcore.vocm)
 tran $&limit 1800n 0 $&limit
