@@ -8,15 +8,15 @@ CORNER ?= typ
 .PHONY: setup sim sfdr test pytest signoff step-check clean
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # one bench at one corner
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # main job: SFDR at typical
 sfdr: setup
-	signoff sim $(CONFIG) sfdr --corner typ
+	signoff sim $(CONFIG) sfdr --corner typ --samples 0
 
 # measurement tests, then the whole sign-off of every configuration
 test: setup pytest signoff
@@ -36,8 +36,8 @@ signoff:
 
 # SFDR at typical with the step limit halved, for the run-time record
 step-check:
-	signoff sim $(CONFIG) sfdr --corner typ --at step=10p
-	signoff sim $(CONFIG) sfdr --corner typ --at step=5p
+	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=10p
+	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=5p
 
 clean:
 	rm -rf build

@@ -16,9 +16,27 @@ snotrack is a differential bootstrapped track-and-hold in IHP SG13G2 (sg13_lv de
 
 ## Results
 
-Every figure below comes from the schematic (transistors, kit passives and estimated wire loads, no layout yet), simulated by the bench named with `signoff sim signoff/snotrack.toml BENCH --corner CORNER`. The limits are those of the specification. Rows that are not met yet are listed in `signoff/pending` with their reason.
+All figures come from one `signoff run signoff/snotrack.toml` of this revision, on the schematic (transistors, kit passives and estimated wire loads, no layout extracted yet). The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis.
 
-RESULTS_TABLE
+| Row (limit) | Bench | typ | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| held-sample error (at most 1 %FS) | func | 0.43 | 0.55 | 0.41 | 0.39 |
+| SFDR at 141.875 MHz (at least 58 dBc, stretch 64) | sfdr | 86.2 | 66.2 | 79.0 | 97.5 |
+| HD3 at 141.875 MHz (dBc, no limit) | sfdr | -86.2 | -66.2 | -79.0 | -97.5 |
+| SFDR over 5 mismatch samples (at least 58 dBc) | sfdr | 85.7 to 87.7 | | | |
+| track bandwidth (at least 500 MHz) | track_bw | 1563 | 1118 | 1173 | 1985 |
+| hold settling to 0.1% (at most 22 ns) | settle | 10.9 | 13.8 | 12.5 | 8.9 |
+| hold feedthrough at 140 MHz (at most -55 dB) | feedthrough | -103.6 | -107.6 | -104.4 | -103.7 |
+| device stress (at most 1.42 V, fast) | vstress | | | | 1.366 |
+| input-referred noise at 70 C (at most 200 uVrms) | noise | 172.0 | 169.5 | | |
+| supply power (at most 3.5 mW, typ) | power | 1.31 | | | |
+| differential phase margin (at least 60 deg) | loop | 85.7 | 85.1 | 83.3 | 85.6 |
+| common-mode phase margin, worse load (at least 45 deg) | loop | 93.9 | 94.7 | 93.8 | 93.5 |
+| start-up, worse of power-up and enable (at most 1000 ns) | startup | 347 | 447 | 447 | 347 |
+| aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 1.43 (missed) | | | |
+| power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 22.0 uA |
+
+The noise splits into 140 uVrms sampled on the x nodes and 101 uVrms from the hold stage at typ (β = 0.83). The model, the sequencer and the drawn core are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 21 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ.
 
 ## Getting started
 
@@ -28,7 +46,7 @@ Two commands do all the set-up on a fresh machine. Each first installs the Pytho
 
 | Command | What it runs |
 |---|---|
-| `make sfdr` | the main job: the SFDR bench at the typical corner (about 5 minutes on one thread) |
+| `make sfdr` | the main job: the SFDR bench at the typical corner (about 7 minutes on one thread) |
 | `make test` | the tests: the measurement tests, then `signoff run` on every configuration in `signoff/`, and the pending list (the whole of CI) |
 
 `make sim BENCH=settle CORNER=slow` runs one bench at one corner, and `make step-check` runs the SFDR bench with the step limit at 10 ps and at 5 ps.

@@ -29,6 +29,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Hold noise was 160 uVrms against about 110 that the budget leaves** (noise at typ, 70 C), and β was 0.75. The fold sinks had 2.4 times the gm of the input pair, the PMOS sources added as much again, and the 64/0.25 um input pair loaded each x node with 0.17 pF. The sinks and sources now run at lower gm and higher saturation voltage, the input pair is 64/0.15 um in weak inversion, Cs is 0.6 pF, and 1 pF on each OTA output narrows the hold bandwidth. Hold noise is now 101 uVrms and β 0.83.
 - **A wider input pair lost β without lowering the noise** (80/0.15 um gave β 0.81), so the pair stayed at 64 um.
 - **A 48-finger tail left cmc 11 mV below vbcm at slow,** because the tail loses current at low Vds. A 49th finger brought the offset to 2 mV.
+- **The output common mode was 10.9 mV off at the first measured sample at slow_cold** (func). Near mid supply at slow_cold both devices of the narrow (1/2 um) refresh gates on the vocm side sit close to threshold, so the refresh capacitors shared their charge with a 30 ns time constant against the 25 ns phase, and the loop converged only about 1.4 times per cycle. Those gates are now 4/8 um, and the error is 1.5 mV.
 - **The first track phase after enable pushed cmc 0.36 V below ground** (vstress at fast, 1.68 V on the cmc devices). With en low, the divider was switched off at its bottom, so vocm and vcmi floated to vdd, and the refresh capacitors charged to the full supply. The divider is now switched at its top, so these levels fall to vss when disabled.
 
 - **The divider switch saw 1.48 V at enable** (vstress at fast). Its gate fell fast and kicked the divider top below ground through the gate-drain capacitance of the 40 um device. 1 pF on the divider top holds it.
