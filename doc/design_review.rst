@@ -61,7 +61,7 @@ limits.
      - serious
      - The SFDR run is held to about 5 minutes on one thread with a 20 ps step limit.
      - ``make step-check`` runs sfdr at typical with 20 ps and 10 ps; the run time and the
-       SFDR difference are recorded in doc/design_notes.md.
+       SFDR difference are recorded in the design notes, under Benches.
    * - 7
      - Track distortion at slow_cold with k = 0.9 and 250 ohm leaves SFDR near 61 to 65
        dBc.
