@@ -59,9 +59,12 @@ limits.
    * - 6
      - Sign-off runs over its time if an SFDR run takes 10 minutes.
      - serious
-     - The SFDR run is held to about 5 minutes on one thread with a 20 ps step limit.
-     - ``make step-check`` runs sfdr at typical with 20 ps and 10 ps; the run time and the
-       SFDR difference are recorded in the design notes, under Benches.
+     - The SFDR bench uses a 10 ps step limit, where halving it moves the SFDR by 0.1 dB.
+       A run takes about 6.7 minutes on one thread, over the 5-minute aim, and the whole
+       sign-off 21 minutes on 8 cores.
+     - ``make step-check`` runs sfdr at typical with 10 ps and 5 ps. The run times and the
+       SFDR differences are recorded in the design notes, under Benches. The missed aim is
+       listed in signoff/pending (sfdr_run_time).
    * - 7
      - Track distortion at slow_cold with k = 0.9 and 250 ohm leaves SFDR near 61 to 65
        dBc.
