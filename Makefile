@@ -25,13 +25,13 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@mkdir -p build; status=0; for config in signoff/*.toml; do \
+	@mkdir -p build; echo "Open items in signoff/pending:"; cat signoff/pending; \
+	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
 	  cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
-	echo "Open items in signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
 # SFDR at typical with the step limit halved, for the run-time record
