@@ -11,13 +11,16 @@ xinp foldn inp tail tail sg13_lv_pmos w=64u l=0.15u ng=16
 xinn foldp inn tail tail sg13_lv_pmos w=64u l=0.15u ng=16
 
 * Fold sinks
-* about 360 uA each at 0.2 V saturation voltage, so their gm stays near that of the pair
-xsinkn foldn vbn vss vss sg13_lv_nmos w=64u l=1u ng=16
-xsinkp foldp vbn vss vss sg13_lv_nmos w=64u l=1u ng=16
-* 50 uA each steered by cmc
-* The output common mode sits at vocm when cmc equals vbcm, which the bias block makes on a replica of these devices.
-xcmn foldn cmc vss vss sg13_lv_nmos w=20u l=0.5u ng=5
-xcmp foldp cmc vss vss sg13_lv_nmos w=20u l=0.5u ng=5
+* about 315 uA each at 0.2 V saturation voltage, so their gm stays near that of the pair
+xsinkn foldn vbn vss vss sg13_lv_nmos w=56u l=1u ng=14
+xsinkp foldp vbn vss vss sg13_lv_nmos w=56u l=1u ng=14
+* about 95 uA each steered by cmc, a quarter of the fold current
+* The output common mode sits at vocm when cmc equals vbcm, which the bias block makes on
+* a replica of these devices. A current imbalance at the fold moves it by that current over
+* the gm of these devices, so they are wide enough to keep mismatch under about 8 mV, and
+* their 3.8 um fingers centre it at typ.
+xcmn foldn cmc vss vss sg13_lv_nmos w=38u l=0.5u ng=10
+xcmp foldp cmc vss vss sg13_lv_nmos w=38u l=0.5u ng=10
 
 * NMOS cascodes
 xncn outn vbnc foldn vss sg13_lv_nmos w=128u l=0.5u ng=32

@@ -34,8 +34,8 @@ limits.
        mode through a DC-only servo. Transients start from ``.ic`` on cmc and the outputs.
      - Rows noise_operating_point_cm, noise_operating_point_vgs and loop_operating_point_cm
        fail a wrong operating point. Every transient bench that reads held samples (func,
-       sfdr, settle, feedthrough, power) prints cm_error_mv before its first measured sample,
-       held by the common_mode_* rows.
+       sfdr, settle, feedthrough, power, aperture) prints cm_error_mv before its first
+       measured sample, held by the common_mode_* rows, over the mismatch samples too.
    * - 3
      - At fast and 1.32 V node a holds the last output while the input has moved 0.4 V, so
        a gate that jumps to k(vdd + vin) overstresses S1.

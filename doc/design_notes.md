@@ -30,6 +30,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **A wider input pair lost β without lowering the noise** (80/0.15 um gave β 0.81), so the pair stayed at 64 um.
 - **A 48-finger tail left cmc 11 mV below vbcm at slow,** because the tail loses current at low Vds. A 49th finger brought the offset to 2 mV.
 - **The output common mode was 10.9 mV off at the first measured sample at slow_cold** (func). Near mid supply at slow_cold both devices of the narrow (1/2 um) refresh gates on the vocm side sit close to threshold, so the refresh capacitors shared their charge with a 30 ns time constant against the 25 ns phase, and the loop converged only about 1.4 times per cycle. Those gates are now 4/8 um, and the error is 1.5 mV.
+- **With mismatch the output common mode was up to 13 mV off vocm at the first measured sample** (sfdr and aperture mismatch samples at typ; the check first ran only on the nominal corners). A current imbalance at the fold moves the output common mode by that current over the gm of the cmc-steered devices, which carried 50 uA each. They now carry about 95 uA with the sinks two fingers shorter, and their finger width centres the offset, so ten samples of func stay within 8 mV. A four times larger vbcm replica did not help and was not kept.
 - **The first track phase after enable pushed cmc 0.36 V below ground** (vstress at fast, 1.68 V on the cmc devices). With en low, the divider was switched off at its bottom, so vocm and vcmi floated to vdd, and the refresh capacitors charged to the full supply. The divider is now switched at its top, so these levels fall to vss when disabled.
 
 - **The divider switch saw 1.48 V at enable** (vstress at fast). Its gate fell fast and kicked the divider top below ground through the gate-drain capacitance of the 40 um device. 1 pF on the divider top holds it.
