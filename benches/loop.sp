@@ -2,7 +2,7 @@
 .include ../circuits/snotrack.spice
 .option method=gear reltol=1e-4
 .param inject_v=1 inject_i=0 sign=-1 ground_load=36.5u across_load=0.5u
-.param ref_xp=0.25 ref_xn=0.25
+.param ref_xp=0.25 ref_xn=0.25 ref_r=1e9
 
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
@@ -31,18 +31,20 @@ vprobe_n ota_outn outn dc 0 ac {inject_v*sign}
 iprobe_p 0 ota_outp dc 0 ac {inject_i}
 iprobe_n 0 ota_outn dc 0 ac {inject_i*sign}
 
-* references for the x nodes, which only capacitors hold in the hold state; 1 Gohm, because
-* the OTA gate leakage across 1 Tohm moves the operating point by tens of millivolts
-* the common-mode loop has no DC path, so a servo through 1 Gohm holds the output
-* common mode at vocm in the operating point; its time constant is about 1 ms
-bservo cmc_level 0 v = v(xdut.vbcm) + 100*((v(outp) + v(outn))/2 - v(xdut.vocm))
-rref_cmc xdut.cmc cmc_level 1e9 noisy=0
+* References for the nodes that only capacitors hold: the x nodes at their settled levels,
+* and cmc from a servo that holds the output common mode at vocm, filtered so that it acts
+* at DC alone. They are 1 Gohm while the transient settles, and 1 Mohm in the
+* analysis, because switch leakage at slow_cold (some nanoamperes) moves a node held by
+* 1 Gohm by hundreds of millivolts. 1 Mohm against about 0.7 pF leaves the loop above 250 kHz.
+bservo servo 0 v = v(xdut.vbcm) + 100*((v(outp) + v(outn))/2 - v(xdut.vocm))
+rservo servo cmc_level 1
+cservo cmc_level 0 1
+rref_cmc xdut.cmc cmc_level {ref_r} noisy=0
 vref_xp xp_level 0 {ref_xp}
-rref_xp xdut.xp xp_level 1e9 noisy=0
+rref_xp xdut.xp xp_level {ref_r} noisy=0
 vref_xn xn_level 0 {ref_xn}
-rref_xn xdut.xn xn_level 1e9 noisy=0
+rref_xn xdut.xn xn_level {ref_r} noisy=0
 
-.ic v(xdut.cmc)=0.365 v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
 let pm_dm = 0
@@ -56,6 +58,7 @@ meas tran settled_xn find v(xdut.xn) at=399n
 meas tran settled_cm find v(outp) at=399n
 alterparam ref_xp=$&settled_xp
 alterparam ref_xn=$&settled_xn
+alterparam ref_r=1meg
 reset
 
 * operating point of the analysis against vocm

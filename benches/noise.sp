@@ -3,7 +3,7 @@
 .include fixture.inc
 .option method=gear reltol=1e-4
 .param state=0 beta=0.85
-.param ref_xp=0.25 ref_xn=0.25 ref_gate_p=1.7 ref_gate_n=1.7
+.param ref_xp=0.25 ref_xn=0.25 ref_r=1e9 ref_gate_p=1.7 ref_gate_n=1.7
 
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
@@ -15,17 +15,21 @@ vclock clocksource 0 dc {state*vdd} pwl(0 {vdd} 25n {vdd} 25.1n 0 50n 0 50.1n {v
 + 0 100n 0 100.1n {vdd} 125n {vdd} 125.1n 0 150n 0 150.1n {vdd} 175n {vdd} 175.1n 0 200n 0 200.1n
 + {vdd} 225n {vdd} 225.1n 0 250n 0 250.1n {vdd} 275n {vdd} 275.1n 0 300n 0 300.1n {state*vdd})
 
-* references for the x nodes and the S1 gates, which only capacitors hold; 1 Gohm on x, because
-* the OTA gate leakage across 1 Tohm moves the operating point by tens of millivolts, and
-* 10 Mohm on the gates, which leak more and still follow the input through Cb above 1 MHz
-* the common-mode loop has no DC path, so a servo through 1 Gohm holds the output
-* common mode at vocm in the operating point; its time constant is about 1 ms
-bservo cmc_level 0 v = v(xdut.xcore.vbcm) + 100*((v(outp) + v(outn))/2 - v(xdut.xcore.vocm))
-rref_cmc xdut.xcore.cmc cmc_level 1e9 noisy=0
+* References for the nodes that only capacitors hold: the x nodes at their settled levels,
+* and cmc from a servo that holds the output common mode at vocm, filtered so that it acts
+* at DC alone. They are 1 Gohm while the transient settles, and 1 Mohm in the
+* analysis, because switch leakage at slow_cold (some nanoamperes) moves a node held by
+* 1 Gohm by hundreds of millivolts. 1 Mohm against about 0.7 pF leaves the loop above 250 kHz.
+* The S1 gates take noiseless 10 Mohm throughout; they still follow the input through Cb
+* above 1 MHz.
+bservo servo 0 v = v(xdut.xcore.vbcm) + 100*((v(outp) + v(outn))/2 - v(xdut.xcore.vocm))
+rservo servo cmc_level 1
+cservo cmc_level 0 1
+rref_cmc xdut.xcore.cmc cmc_level {ref_r} noisy=0
 vref_xp xp_level 0 {ref_xp}
-rref_xp xdut.xcore.xp xp_level 1e9 noisy=0
+rref_xp xdut.xcore.xp xp_level {ref_r} noisy=0
 vref_xn xn_level 0 {ref_xn}
-rref_xn xdut.xcore.xn xn_level 1e9 noisy=0
+rref_xn xdut.xcore.xn xn_level {ref_r} noisy=0
 vref_gate_p gate_p_level 0 {ref_gate_p}
 rref_gate_p xdut.xcore.xsampler.xswitchp.gate gate_p_level 10meg noisy=0
 vref_gate_n gate_n_level 0 {ref_gate_n}
@@ -59,6 +63,7 @@ save v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.cmc) v(xdut.xcore.xp) v(xdut.xco
 + v(xdut.xcore.xsampler.xswitchp.gate) v(xdut.xcore.xsampler.xswitchn.gate)
 foreach analysed 0 1
   alterparam state=$analysed
+  alterparam ref_r=1e9
   reset
   tran 100p 400n 0 100p
 
@@ -73,6 +78,7 @@ foreach analysed 0 1
   let settled_vgs_n = settled_gate_n - settled_in_n
   alterparam ref_xp=$&settled_xp
   alterparam ref_xn=$&settled_xn
+  alterparam ref_r=1meg
   alterparam ref_gate_p=$&settled_gate_p
   alterparam ref_gate_n=$&settled_gate_n
   reset
@@ -97,7 +103,7 @@ foreach analysed 0 1
 
   if $analysed = 0
 * hold: feedback factor from the test current, then the output noise
-    ac lin 1 1meg 1meg
+    ac lin 1 10meg 10meg
     let beta_measured = abs((v(xdut.xcore.xp) - v(xdut.xcore.xn))/(v(xdut.xcore.ap) - v(xdut.xcore.an)))
     echo "beta = $&beta_measured"
     alterparam beta=$&beta_measured

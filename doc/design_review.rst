@@ -30,8 +30,9 @@ limits.
        another circuit, and transients start with a wrong CMFB charge.
      - serious
      - ``noise`` and ``loop`` settle a transient in the analysed state, then hold x and the
-       S1 gates at the settled levels through noiseless references and the output common
-       mode through a DC-only servo. Transients start from ``.ic`` on cmc and the outputs.
+       S1 gates at the settled levels through noiseless references (1 Mohm on x, 10 Mohm
+       on the gates, because switch leakage overwhelms 1 Tohm) and the output common mode
+       through a DC-only servo. Transients start from ``.ic`` on cmc and the outputs.
      - Rows noise_operating_point_cm, noise_operating_point_vgs and loop_operating_point_cm
        fail a wrong operating point. Every transient bench that reads held samples (func,
        sfdr, settle, feedthrough, power, aperture) prints cm_error_mv before its first
