@@ -20,23 +20,24 @@ All figures come from one `signoff run signoff/snotrack.toml` of this revision, 
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| held-sample error (at most 1 %FS) | func | 0.43 | 0.55 | 0.41 | 0.39 |
-| SFDR at 141.875 MHz (at least 58 dBc, stretch 64) | sfdr | 86.2 | 66.2 | 79.0 | 97.5 |
-| HD3 at 141.875 MHz (dBc, no limit) | sfdr | -86.2 | -66.2 | -79.0 | -97.5 |
-| SFDR over 5 mismatch samples (at least 58 dBc) | sfdr | 85.7 to 87.7 | | | |
+| held-sample error (at most 1 %FS) | func | 0.45 | 0.57 | 0.42 | 0.40 |
+| SFDR at 141.875 MHz (at least 58 dBc, stretch 64) | sfdr | 86.2 | 65.8 | 78.4 | 95.4 |
+| SFDR over 5 mismatch samples (at least 58 dBc) | sfdr | 85.8 to 87.1 | | | |
 | track bandwidth (at least 500 MHz) | track_bw | 1563 | 1118 | 1173 | 1985 |
-| hold settling to 0.1% (at most 22 ns) | settle | 10.9 | 13.8 | 12.5 | 8.9 |
-| hold feedthrough at 140 MHz (at most -55 dB) | feedthrough | -103.6 | -107.6 | -104.4 | -103.7 |
+| hold settling to 0.1% (at most 22 ns) | settle | 10.9 | 13.8 | 12.7 | 8.9 |
+| hold feedthrough at 140 MHz (at most -55 dB) | feedthrough | -103.5 | -107.3 | -104.6 | -103.6 |
 | device stress (at most 1.42 V, fast) | vstress | | | | 1.366 |
-| input-referred noise at 70 C (at most 200 uVrms) | noise | 172.0 | 169.5 | | |
+| input-referred noise at 70 C (at most 200 uVrms) | noise | 174.2 | 171.3 | | |
 | supply power (at most 3.5 mW, typ) | power | 1.31 | | | |
-| differential phase margin (at least 60 deg) | loop | 85.7 | 85.1 | 83.3 | 85.6 |
-| common-mode phase margin, worse load (at least 45 deg) | loop | 93.9 | 94.7 | 93.8 | 93.5 |
-| start-up, worse of power-up and enable (at most 1000 ns) | startup | 347 | 447 | 447 | 347 |
+| differential phase margin (at least 60 deg) | loop | 85.9 | 85.2 | 83.5 | 85.8 |
+| common-mode phase margin, worse load (at least 45 deg) | loop | 91.0 | 91.4 | 90.7 | 90.8 |
+| start-up, worse of power-up and enable (at most 1000 ns) | startup | 397 | 497 | 447 | 347 |
+| output common mode at the first sample, worst bench (at most 10 mV) | all | 0.7 | 4.0 | 3.1 | 2.0 |
+| the same over 15 mismatch samples (at most 10 mV) | sfdr, aperture | 8.6 | | | |
 | aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 1.43 (missed) | | | |
 | power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 22.0 uA |
 
-The noise splits into 140 uVrms sampled on the x nodes and 101 uVrms from the hold stage at typ (β = 0.83). The model, the sequencer and the drawn core are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 21 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ.
+The SFDR is limited by the third harmonic at every corner (-65.8 dBc at slow). The noise splits into 140 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ (β = 0.83). The model, the sequencer and the drawn core are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 18 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ.
 
 ## Getting started
 
