@@ -5,7 +5,7 @@ CONFIG ?= signoff/snotrack.toml
 BENCH ?= sfdr
 CORNER ?= typ
 
-.PHONY: setup sim sfdr test pytest signoff step-check clean
+.PHONY: setup sim sfdr test pytest signoff step-check crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -38,6 +38,10 @@ signoff:
 step-check:
 	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=10p
 	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=5p
+
+# each block's shortest bench and sfdr at the crossings, recorded in doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

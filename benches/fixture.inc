@@ -15,3 +15,6 @@ xload_p outp 0 cap_cmim w=36.5u l=36.5u
 xload_n outn 0 cap_cmim w=36.5u l=36.5u
 
 xdut inp inn outp outn clk en ibias vdd 0 snotrack
+
+* input common mode away from vdd/2, for the crossings
+.param input_cm_shift=0

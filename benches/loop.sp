@@ -49,13 +49,24 @@ rref_xn xdut.xn xn_level {ref_r} noisy=0
 .control
 let pm_dm = 0
 let pm_cm = 1000
+let level_xp = 0
+let level_xn = 0
+let level_gate_p = 0
+let level_gate_n = 0
 save v(outp) v(outn) v(xdut.cmc) v(xdut.xp) v(xdut.xn) v(xdut.vocm)
++ v(xdut.xsampler.xswitchp.gate) v(xdut.xsampler.xswitchn.gate)
 tran 100p 400n 0 100p
 
 * settled hold levels
 meas tran settled_xp find v(xdut.xp) at=399n
 meas tran settled_xn find v(xdut.xn) at=399n
 meas tran settled_cm find v(outp) at=399n
+meas tran settled_gate_p find v(xdut.xsampler.xswitchp.gate) at=399n
+meas tran settled_gate_n find v(xdut.xsampler.xswitchn.gate) at=399n
+let level_xp = settled_xp
+let level_xn = settled_xn
+let level_gate_p = settled_gate_p
+let level_gate_n = settled_gate_n
 alterparam ref_xp=$&settled_xp
 alterparam ref_xn=$&settled_xn
 alterparam ref_r=1meg
@@ -65,6 +76,20 @@ reset
 op
 let op_cm = 1000*abs((v(outp) + v(outn))/2 - v(xdut.vocm))
 echo "op_cm_mv = $&op_cm"
+
+* x nodes and S1 gates of the operating point against the settled transient
+let op_x = 1000*abs(v(xdut.xp) - level_xp)
+let op_xn = 1000*abs(v(xdut.xn) - level_xn)
+if op_xn > op_x
+  let op_x = op_xn
+end
+let op_gate = 1000*abs(v(xdut.xsampler.xswitchp.gate) - level_gate_p)
+let op_gate_n = 1000*abs(v(xdut.xsampler.xswitchn.gate) - level_gate_n)
+if op_gate_n > op_gate
+  let op_gate = op_gate_n
+end
+echo "op_x_mv = $&op_x"
+echo "op_gate_mv = $&op_gate"
 
 * Tian's return ratio of one side, driven antisymmetrically (case 1, differential) or alike
 * (case 2, common mode with 2 pF per side; case 3, common mode with 1 pF across the outputs)

@@ -11,8 +11,8 @@ venable en 0 {vdd}
 vclock clocksource 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
 
 * 0.8 Vpp differential tone around vdd/2
-vtone_p sourcep 0 sin({vdd/2} 0.2 141.875meg 0 0 0)
-vtone_n sourcen 0 sin({vdd/2} -0.2 141.875meg 0 0 0)
+vtone_p sourcep 0 sin({vdd/2 + input_cm_shift} 0.2 141.875meg 0 0 0)
+vtone_n sourcen 0 sin({vdd/2 + input_cm_shift} -0.2 141.875meg 0 0 0)
 
 .control
 echo "step limit $&limit s"

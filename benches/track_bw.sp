@@ -19,8 +19,8 @@ bsum tones 0 v = {tone}*(
 + + sin(16*{omega}*time+0.068) + sin(20*{omega}*time+2.885) + sin(24*{omega}*time+0.819)
 + + sin(30*{omega}*time+0.153) + sin(40*{omega}*time+0.887) + sin(50*{omega}*time+3.021)
 + + sin(60*{omega}*time+0.272))
-binput_p sourcep 0 v = {vdd/2} + v(tones)
-binput_n sourcen 0 v = {vdd/2} - v(tones)
+binput_p sourcep 0 v = {vdd/2 + input_cm_shift} + v(tones)
+binput_n sourcen 0 v = {vdd/2 + input_cm_shift} - v(tones)
 
 .control
 save v(sourcep) v(sourcen) v(xdut.xcore.ap) v(xdut.xcore.an) v(xdut.xcore.xp) v(xdut.xcore.xn)
