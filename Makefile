@@ -36,8 +36,8 @@ signoff:
 
 # SFDR at typical with the step limit halved, for the run-time record
 step-check:
-	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=10p
-	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=5p
+	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=40p
+	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=20p
 
 # each block's shortest bench and sfdr at the crossings, recorded in doc/crossings.md
 crossings:

@@ -27,14 +27,15 @@ let ready_found = 1
 foreach case 0 1
   alterparam disabled=$case
   reset
-  tran 50p 1500n 0 50p uic
+  tran 50p 1150n 0 50p uic
   let differential = v(outp) - v(outn)
   let start = 100.1e-9*$case
 
-* last sample of each bench time that is wrong, from every sample held
+* Find the last wrong sample. The record ends one sample after 1000 ns from either start,
+* which is the start-up limit, so a later start leaves no figure.
   let last_bad = -1
   let index = 0
-  while index < 29
+  while index < 23
     let instant = 25.05e-9 + index*50e-9 + 22e-9
     let before = instant - 25e-9
     meas tran held find differential at=$&instant
@@ -53,7 +54,7 @@ foreach case 0 1
     let index = index + 1
   end
 
-  if last_bad > 27
+  if last_bad > 21
     echo "case $case: still wrong at the last sample"
     let ready_found = 0
   else
