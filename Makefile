@@ -5,7 +5,7 @@ CONFIG ?= signoff/snotrack.toml
 BENCH ?= sfdr
 CORNER ?= typ
 
-.PHONY: setup sim sfdr test pytest signoff step-check clean
+.PHONY: setup sim sfdr test pytest layout signoff step-check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -19,10 +19,14 @@ sfdr: setup
 	signoff sim $(CONFIG) sfdr --corner typ --samples 0
 
 # measurement tests, then the whole sign-off of every configuration
-test: setup pytest signoff
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# drawn sampler core, written to build/layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snotrack_sampler.py
 
 signoff:
 	@mkdir -p build; echo "Open items in signoff/pending:"; cat signoff/pending; \
