@@ -5,7 +5,7 @@ CONFIG ?= signoff/snotrack.toml
 BENCH ?= sfdr
 CORNER ?= typ
 
-.PHONY: setup sim sfdr test pytest layout signoff step-check clean
+.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -27,6 +27,10 @@ pytest:
 # drawn sampler core, written to build/layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snotrack_sampler.py
+
+# picture of the drawn core for the documents
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snotrack_sampler_png.py
 
 signoff:
 	@mkdir -p build; echo "Open items in signoff/pending:"; cat signoff/pending; \
