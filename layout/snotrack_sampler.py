@@ -42,7 +42,7 @@ ROW = [
 ]
 
 # Track levels above the row (drains and sources) and below it (gates)
-UPPER = ["a", "in_n", "in_p", "gate", "top", "bottom", "cascode", "pgate", "weak", "vdd", "vss"]
+UPPER = ["a", "vss", "in_n", "in_p", "gate", "top", "bottom", "cascode", "pgate", "weak", "vdd"]
 LOWER = ["gate", "pgate", "vdd", "phi1", "phi1b", "vss", "weak"]
 SHARED = {"vdd", "vss", "phi1", "phi1b"}
 
