@@ -49,6 +49,8 @@ xwire_an an 0 cparasitic c=9f
 .control
 echo "step limit $&limit s"
 save v(sourcep) v(sourcen) v(ap) v(an) v(xp) v(xn)
+* End half a nanosecond past the window. Ending at 80 or 81 ns with the 8 ps limit
+* stopped on "Timestep too small" at the last time point.
 tran $&limit 80.5n 0 $&limit
 
 * one 20 ns window, 10 ns into track, holds whole periods of every tone

@@ -32,8 +32,17 @@ vref_xn xn_level 0 {ref_xn}
 rref_xn xdut.xcore.xn xn_level {ref_r} noisy=0
 vref_gate_p gate_p_level 0 {ref_gate_p}
 rref_gate_p xdut.xcore.xsampler.xswitchp.gate gate_p_level 10meg noisy=0
+rref_gate_p_drawn xdut.xcore.xsampler.xswitchp_gate gate_p_level 10meg noisy=0
 vref_gate_n gate_n_level 0 {ref_gate_n}
 rref_gate_n xdut.xcore.xsampler.xswitchn.gate gate_n_level 10meg noisy=0
+rref_gate_n_drawn xdut.xcore.xsampler.xswitchn_gate gate_n_level 10meg noisy=0
+
+* S1 gates as sensed
+* The schematic names a gate xswitchp.gate and the extracted core xswitchp_gate. Both names
+* take a reference above, and the one missing from the netlist becomes a lone node that sits
+* at its level, so the sum below less the level is the gate in either netlist.
+bgate_p gate_p 0 v = v(xdut.xcore.xsampler.xswitchp.gate) + v(xdut.xcore.xsampler.xswitchp_gate) - v(gate_p_level)
+bgate_n gate_n 0 v = v(xdut.xcore.xsampler.xswitchn.gate) + v(xdut.xcore.xsampler.xswitchn_gate) - v(gate_n_level)
 
 * charge frozen on x, referred to the input: q/Cs = v(x)/beta - v(a)
 bsampled sampled 0 v = (v(xdut.xcore.xp) - v(xdut.xcore.xn))/{beta} - (v(xdut.xcore.ap) - v(xdut.xcore.an))
@@ -60,7 +69,7 @@ let sampled = 0
 let settled_vgs_p = 0
 let settled_vgs_n = 0
 save v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.cmc) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.vocm)
-+ v(xdut.xcore.xsampler.xswitchp.gate) v(xdut.xcore.xsampler.xswitchn.gate)
++ v(gate_p) v(gate_n)
 foreach analysed 0 1
   alterparam state=$analysed
   alterparam ref_r=1e9
@@ -70,8 +79,8 @@ foreach analysed 0 1
 * settled levels of the floating nodes
   meas tran settled_xp find v(xdut.xcore.xp) at=399n
   meas tran settled_xn find v(xdut.xcore.xn) at=399n
-  meas tran settled_gate_p find v(xdut.xcore.xsampler.xswitchp.gate) at=399n
-  meas tran settled_gate_n find v(xdut.xcore.xsampler.xswitchn.gate) at=399n
+  meas tran settled_gate_p find v(gate_p) at=399n
+  meas tran settled_gate_n find v(gate_n) at=399n
   meas tran settled_in_p find v(inp) at=399n
   meas tran settled_in_n find v(inn) at=399n
   let settled_vgs_p = settled_gate_p - settled_in_p
@@ -86,8 +95,8 @@ foreach analysed 0 1
 * operating point against the settled transient
   op
   let op_cm = 1000*abs((v(outp) + v(outn))/2 - v(xdut.xcore.vocm))
-  let op_vgs_p = 1000*abs(v(xdut.xcore.xsampler.xswitchp.gate) - v(inp) - settled_vgs_p)
-  let op_vgs_n = 1000*abs(v(xdut.xcore.xsampler.xswitchn.gate) - v(inn) - settled_vgs_n)
+  let op_vgs_p = 1000*abs(v(gate_p) - v(inp) - settled_vgs_p)
+  let op_vgs_n = 1000*abs(v(gate_n) - v(inn) - settled_vgs_n)
   echo "state $analysed: output common mode off by $&op_cm mV, S1 gate-source off by $&op_vgs_p and $&op_vgs_n mV"
   if op_cm > op_cm_worst
     let op_cm_worst = op_cm

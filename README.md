@@ -16,7 +16,7 @@ snotrack is a differential bootstrapped track-and-hold in IHP SG13G2 (sg13_lv de
 
 ## Results
 
-All figures come from one `signoff run signoff/snotrack.toml` of this revision, on the schematic (transistors, kit passives and estimated wire loads, no layout extracted yet). The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis.
+All figures in this table come from one `signoff run signoff/snotrack.toml` made before the sampler core was drawn, on the schematic (transistors, kit passives and estimated wire loads). Every bench now simulates the extracted core instead, and the figures of the drawn core are given under Drawn core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis.
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ All figures come from one `signoff run signoff/snotrack.toml` of this revision, 
 | aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 1.43 (missed) | | | |
 | power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 22.0 uA |
 
-The SFDR is limited by the third harmonic at every corner (-65.8 dBc at slow). The noise splits into 140 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ (β = 0.83). The model, the sequencer and the drawn core are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 18 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ.
+The SFDR is limited by the third harmonic at every corner (-65.8 dBc at slow). The noise splits into 140 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ (β = 0.83). The model and the sequencer are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 18 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ.
 
 ## Getting started
 
@@ -65,6 +65,27 @@ Two commands do all the set-up on a fresh machine. Each first installs the Pytho
 
 The converter should sample the output 22 ns after the falling clock edge.
 
+## Drawn core
+
+The sampler core (`snotrack_sampler`: both bootstrapped switches, their bootstrap capacitors, both sampling capacitors and the feedthrough replicas) is drawn from the PDK's PCells by `layout/snotrack_sampler.py`. `make layout` writes `build/layout/snotrack_sampler.gds`, which is never committed, and `make layout-png` redraws the picture below.
+
+![Layout of the sampler core](doc/layout.png)
+
+The two halves mirror each other about the vertical centre line, with the p side on the left. The sampling capacitors sit in the middle, and their top plates (xp, xn) come out on TopMetal1 at the centre line. The bootstrap capacitors sit outside them. Below the capacitors, the transistors of each side lie in one row inside a ptap guard ring, with the feedthrough replica nearest the centre line, then S1, then the rest of the bootstrap circuit. Sources and drains rise on Metal2 to one Metal3 track per net above the row, and gates fall to tracks below it. Each input track crosses the centre line to the replica of the other side, and a vss track separates the input tracks from the a tracks. The rhigh start resistors lie along the bottom edge.
+
+Every device size is in the table at the top of the script, next to its schematic name, and the placement follows the PCell outlines. When you change a size in `circuits/snotrack_sampler.spice` or `circuits/snotrack_bootstrap.spice`, change the same entry there, then run `signoff run signoff/sampler.toml`, because LVS compares every size.
+
+| Port | Layer | Place |
+|---|---|---|
+| inp, inn | Metal3 | outer end of each input track |
+| ap, an | Metal3 | a track under each sampling capacitor |
+| xp, xn | TopMetal1 | sampling-capacitor top plates at the centre line |
+| phi1, phi1b, vdd, vss | Metal3 | right end of the shared tracks |
+
+`signoff/sampler.toml` runs DRC, LVS and extraction on the core and holds it to the specification's track bandwidth alone (core_bw). That bench drives the core through 50 ohm per side, runs `snotrack_clkgen` through one hold phase and then holds it in track, and loads the core with S2, S3 and S4, the OTA input pair with its bias, and the outputs at vdd/2. The planted fault `cs_small` draws the p-side sampling capacitor 20% small, and LVS must catch it.
+
+RESULTS_TABLE
+
 ## Repository
 
 | Folder | Contents |
@@ -73,5 +94,6 @@ The converter should sample the output 22 ns after the falling clock edge.
 | `benches/` | the ngspice testbenches that the sign-off runs |
 | `measure/` | the FFT (`spectrum.py`) and the device-stress reader (`stress.py`) |
 | `tests/` | tests of the measurements, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the KLayout script that draws the sampler core, and the one that pictures it |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes and the design review |

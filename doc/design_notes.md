@@ -38,8 +38,17 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 - **Bias cascode PMOS saw 1.42 V at the end of the supply ramp** (vstress at fast). With en low, the nodes between the PMOS mirrors and their cascodes float, and the end of the ramp carried them 0.1 V above vdd. Small PMOS clamps hold them at vdd while disabled.
 
+## Layout
+
+- **Both inputs were open in the first LVS run.** Each input track was drawn over its own side's devices and then extended from the centre line to the opposite replica, which left a gap between the centre line and S1. The track now runs in one piece from the replica of the other side to the port.
+- **DRC found pSD.b and M1.d errors.** The ptap strips of each guard ring were 0.3 um apart at the corners, so their pSD came within 0.24 um. The strips are now 0.4 um apart. The via pads on the 0.3 um source and drain stripes held 0.084 um² of Metal1 against 0.09 um², so they were widened to 0.31 by 0.30 um.
+- **Feedthrough fell from -103.6 dB to -78.5 dB on the extracted core** (feedthrough at fast). The a track of each side ran next to the input track of the n side, so ap and an coupled unequally to their own inputs (4.5 and 5.2 fF). A vss track now runs between the a tracks and the input tracks. The four couplings from a to the inputs match across the sides within 0.01 fF, and the feedthrough is -92.8 dB.
+
 ## Benches
 
 - **The DC operating point of the noise bench had S1 nearly off in track.** The enable latch of the clock generator holds either state while clk is high, and the operating point settled it disabled, so the phases sat in hold. The bench pulls that latch node up through a noiseless 1 kohm, as en does.
 - **Operating points with 1 Tohm references were off by tens of millivolts to volts,** and at slow_cold even 1 Gohm left the common mode 83 mV off, because the gate leakage of the OTA inputs and the off-state leakage of the switches (some nanoamperes) flow through them. In the analysis the x nodes take 1 Mohm to their settled levels and cmc 1 Mohm to a DC-only servo that holds the output common mode at vocm, which leaves the loops above 250 kHz untouched. The references are 1 Gohm while the transient settles, the S1 gates take 10 Mohm, and β is measured at 10 MHz, where the references do not load x.
 - **The SFDR moved 1.9 dB when the step limit was halved from 20 ps** (sfdr at typ: 84.8 dBc at 20 ps in 278 s, 83.0 dBc at 10 ps in 402 s, 82.9 dBc at 5 ps in 649 s, one thread each). The bench uses 10 ps, where halving moves the SFDR by 0.1 dB. The run then takes about 6.7 minutes, over the 5-minute aim.
+- **core_bw stopped at its last time point** with "Timestep too small" when the run ended at 80 or 81 ns with an 8 ps step limit (typ). The run now ends at 80.5 ns, after the 60 to 80 ns window. At typ the 8 ps limit gives 1479.4 MHz against 1481.8 MHz at 4 ps, so the bench keeps 8 ps.
+- **The noise bench lost its S1 gate references on the extracted core** (noise at typ, 70 C). The extracted netlist names the gate xswitchp_gate where the schematic has xswitchp.gate, so the references went to a new, unconnected node, and the operating-point check compared that node with itself (0.03 mV). Both names now take a reference, and the gate is sensed as their sum less the reference level, which reads right in either netlist. The check then reads 9.4 mV.
+
