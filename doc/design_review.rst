@@ -83,7 +83,8 @@ limits.
      - Kind models runs no DRC, LVS or extraction, so the drawn core is never judged.
      - serious
      - A configuration of kind analog for the drawn sampler.
-     - Still open: the core is not drawn yet (signoff/pending, drawn_core).
+     - ``signoff run signoff/sampler.toml``: DRC, LVS, extraction and the core_bandwidth
+       row, and the planted fault cs_small caught by LVS.
    * - 10
      - en cannot fall without a clock edge, so a stopped clock leaves the bias on.
      - minor

@@ -84,7 +84,34 @@ Every device size is in the table at the top of the script, next to its schemati
 
 `signoff/sampler.toml` runs DRC, LVS and extraction on the core and holds it to the specification's track bandwidth alone (core_bw). That bench drives the core through 50 ohm per side, runs `snotrack_clkgen` through one hold phase and then holds it in track, and loads the core with S2, S3 and S4, the OTA input pair with its bias, and the outputs at vdd/2. The planted fault `cs_small` draws the p-side sampling capacitor 20% small, and LVS must catch it.
 
-RESULTS_TABLE
+The last `signoff run signoff/sampler.toml` ended with SIGNOFF PASS. All figures below are from the extracted core.
+
+| Check | Result |
+|---|---|
+| DRC, the PDK's KLayout deck (density not run) | no errors |
+| LVS against both circuit files | match |
+| size | 115.3 by 54.4 um (6266 um²) |
+| wiring capacitance | 283 fF |
+| planted fault cs_small | caught by LVS (xcsp 320 um² against 400 um²) |
+
+| Row (limit) | Bench | typ | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| core track bandwidth (at least 500 MHz) | core_bw | 1478 | 1062 | 1098 | 1855 |
+| track bandwidth of the whole circuit (at least 500 MHz) | track_bw | | 1060 | | |
+| hold feedthrough at 140 MHz (at most -55 dB) | feedthrough | | | | -92.8 |
+| input-referred noise at 70 C (at most 200 uVrms) | noise | 174.5 | | | |
+
+core_bw takes about 50 s on one thread at each corner, and the whole sampler sign-off takes about 3.4 CPU-minutes. Its step limit is 8 ps, and 4 ps moves the bandwidth at typ by 0.2%.
+
+The table below gives the capacitance of each port net inside the core, couplings to every other net included. The estimated wire loads on inp, inn, ap, an, phi1 and phi1b in `circuits/snotrack.spice` were set before the core was drawn and count part of this wiring a second time.
+
+| Net | fF | Net | fF |
+|---|---|---|---|
+| inp | 19.6 | inn | 20.9 |
+| ap | 19.5 | an | 19.5 |
+| xp | 4.7 | xn | 4.7 |
+| phi1 | 26.1 | phi1b | 26.3 |
+| vdd | 56.3 | vss | 149.9 |
 
 ## Repository
 
