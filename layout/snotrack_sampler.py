@@ -183,8 +183,7 @@ class Half:
 
 
 def mos_terminals(drawing, cell):
-    stripes = [box for box in drawing.shapes_of(cell, "Metal1")]
-    stripes = sorted({(box[0], box[2]) for box in stripes})
+    stripes = sorted({(box[0], box[2]) for box in drawing.shapes_of(cell, "Metal1")})
     fingers = sorted({(box[0], box[2]) for box in drawing.shapes_of(cell, "GatPoly")})
     active = drawing.shapes_of(cell, "Activ")
     height = max(box[3] for box in active) - min(box[1] for box in active)
@@ -219,7 +218,7 @@ def draw_half(drawing, side, geometry):
         cell = drawing.pcell(*sizes)
         stripes, fingers, width, height = mos_terminals(drawing, cell)
         if well != previous_well:
-            cursor += WELL_MARGIN * (2.0 if previous_well and well else 1.5) if (well or previous_well) else 0
+            cursor += WELL_MARGIN * (2.0 if previous_well and well else 1.5)
         x0 = cursor
         half.place(cell, x0, 0)
         if well:
@@ -395,7 +394,12 @@ def draw_half(drawing, side, geometry):
 
 def main():
     drawing = Drawing()
-    geometry = {"row_start": 2.0, "row_top": 4.0}
+    # Size the row after its tallest transistor
+    tallest = 0.0
+    for name, *_ in ROW:
+        sizes = SAMPLER["xdummyp"] if name == "xdummy" else BOOTSTRAP[name]
+        tallest = max(tallest, mos_terminals(drawing, drawing.pcell(*sizes))[3])
+    geometry = {"row_start": 2.0, "row_top": tallest}
     geometry["upper_y"] = geometry["row_top"] + 0.4 + RING_MARGIN + RING + 1.0
     geometry["lower_y"] = -0.6 - RING_MARGIN - RING - 1.0
 
