@@ -100,8 +100,9 @@ The last `signoff run signoff/sampler.toml` ended with SIGNOFF PASS. All figures
 | track bandwidth of the whole circuit (at least 500 MHz) | track_bw | | 1060 | | |
 | hold feedthrough at 140 MHz (at most -55 dB) | feedthrough | | | | -92.8 |
 | input-referred noise at 70 C (at most 200 uVrms) | noise | 174.5 | | | |
+| device stress (at most 1.42 V, fast) | vstress | | | | 1.380 |
 
-core_bw takes about 50 s on one thread at each corner, and the whole sampler sign-off takes about 3.4 CPU-minutes. Its step limit is 8 ps, and 4 ps moves the bandwidth at typ by 0.2%.
+On the schematic core_bw gives 1105 MHz at slow, so the drawn wiring costs about 4% of the bandwidth. core_bw takes about 50 s on one thread at each corner, and the whole sampler sign-off takes about 3.4 CPU-minutes. Its step limit is 8 ps, and 4 ps moves the bandwidth at typ by 0.2%.
 
 The table below gives the capacitance of each port net inside the core, couplings to every other net included. The estimated wire loads on inp, inn, ap, an, phi1 and phi1b in `circuits/snotrack.spice` were set before the core was drawn and count part of this wiring a second time.
 
