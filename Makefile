@@ -4,25 +4,34 @@ PYTHON ?= python3
 CONFIG ?= signoff/snotrack.toml
 BENCH ?= sfdr
 CORNER ?= typ
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim sfdr test pytest signoff step-check crossings clean
+.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # one bench at one corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # main job: SFDR at typical
-sfdr: setup
+sfdr: setup layout
 	signoff sim $(CONFIG) sfdr --corner typ --samples 0
 
 # measurement tests, then the whole sign-off of every configuration
-test: setup pytest signoff
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# drawn sampler core, written to build/layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snotrack_sampler.py
+
+# picture of the drawn core for the documents
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snotrack_sampler_png.py
 
 signoff:
 	@mkdir -p build; echo "Open items in signoff/pending:"; cat signoff/pending; \
@@ -35,12 +44,12 @@ signoff:
 	exit $$status
 
 # SFDR at typical with the step limit halved, for the run-time record
-step-check:
+step-check: layout
 	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=40p
 	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=20p
 
 # each block's shortest bench and sfdr at the crossings, recorded in doc/crossings.md
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py
 
 clean:
