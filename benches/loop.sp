@@ -36,7 +36,9 @@ iprobe_n 0 ota_outn dc 0 ac {inject_i*sign}
 * at DC alone. They are 1 Gohm while the transient settles, and 1 Mohm in the
 * analysis, because switch leakage at slow_cold (some nanoamperes) moves a node held by
 * 1 Gohm by hundreds of millivolts. 1 Mohm against about 0.7 pF leaves the loop above 250 kHz.
-bservo servo 0 v = v(xdut.vbcm) + 100*((v(outp) + v(outn))/2 - v(xdut.vocm))
+* The servo gain is 10, which holds the common mode within a millivolt. With 100 the operating
+* point of the extracted core found no DC solution at slow_cold and fell back to a transient.
+bservo servo 0 v = v(xdut.vbcm) + 10*((v(outp) + v(outn))/2 - v(xdut.vocm))
 rservo servo cmc_level 1
 cservo cmc_level 0 1
 rref_cmc xdut.cmc cmc_level {ref_r} noisy=0
@@ -44,6 +46,17 @@ vref_xp xp_level 0 {ref_xp}
 rref_xp xdut.xp xp_level {ref_r} noisy=0
 vref_xn xn_level 0 {ref_xn}
 rref_xn xdut.xn xn_level {ref_r} noisy=0
+
+* S1 gates as sensed
+* The schematic names a gate xswitchp.gate and the extracted core xswitchp_gate. A 1 Tohm
+* resistor to ground on both names leaves the missing one a lone node at 0 V, so the sum
+* is the gate in either netlist.
+rname_gate_p xdut.xsampler.xswitchp.gate 0 1e12 noisy=0
+rname_gate_p_drawn xdut.xsampler.xswitchp_gate 0 1e12 noisy=0
+rname_gate_n xdut.xsampler.xswitchn.gate 0 1e12 noisy=0
+rname_gate_n_drawn xdut.xsampler.xswitchn_gate 0 1e12 noisy=0
+bgate_p gate_p 0 v = v(xdut.xsampler.xswitchp.gate) + v(xdut.xsampler.xswitchp_gate)
+bgate_n gate_n 0 v = v(xdut.xsampler.xswitchn.gate) + v(xdut.xsampler.xswitchn_gate)
 
 
 .control
@@ -54,15 +67,15 @@ let level_xn = 0
 let level_gate_p = 0
 let level_gate_n = 0
 save v(outp) v(outn) v(xdut.cmc) v(xdut.xp) v(xdut.xn) v(xdut.vocm)
-+ v(xdut.xsampler.xswitchp.gate) v(xdut.xsampler.xswitchn.gate)
++ v(gate_p) v(gate_n)
 tran 100p 400n 0 100p
 
 * settled hold levels
 meas tran settled_xp find v(xdut.xp) at=399n
 meas tran settled_xn find v(xdut.xn) at=399n
 meas tran settled_cm find v(outp) at=399n
-meas tran settled_gate_p find v(xdut.xsampler.xswitchp.gate) at=399n
-meas tran settled_gate_n find v(xdut.xsampler.xswitchn.gate) at=399n
+meas tran settled_gate_p find v(gate_p) at=399n
+meas tran settled_gate_n find v(gate_n) at=399n
 let level_xp = settled_xp
 let level_xn = settled_xn
 let level_gate_p = settled_gate_p
@@ -83,8 +96,8 @@ let op_xn = 1000*abs(v(xdut.xn) - level_xn)
 if op_xn > op_x
   let op_x = op_xn
 end
-let op_gate = 1000*abs(v(xdut.xsampler.xswitchp.gate) - level_gate_p)
-let op_gate_n = 1000*abs(v(xdut.xsampler.xswitchn.gate) - level_gate_n)
+let op_gate = 1000*abs(v(gate_p) - level_gate_p)
+let op_gate_n = 1000*abs(v(gate_n) - level_gate_n)
 if op_gate_n > op_gate
   let op_gate = op_gate_n
 end
