@@ -43,8 +43,8 @@ voutn outn 0 {vdd/2}
 * wiring from the core to S2, S3 and the OTA, as estimated at the top level
 xwire_xp xp 0 cparasitic c=3f
 xwire_xn xn 0 cparasitic c=3f
-xwire_ap ap 0 cparasitic c=9f
-xwire_an an 0 cparasitic c=9f
+xwire_ap ap 0 cparasitic c=6f
+xwire_an an 0 cparasitic c=6f
 
 .control
 echo "step limit $&limit s"
