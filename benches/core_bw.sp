@@ -4,7 +4,6 @@
 .include ../circuits/snotrack_bias.spice
 .include ../circuits/snotrack_clkgen.spice
 .option method=gear reltol=1e-4
-.param omega=314159265.3589793 tone=0.01
 .param step=8p
 .csparam limit={step}
 
@@ -18,13 +17,7 @@ bclock clocksource 0 v = time < 60n ? v(clockpulse) : {vdd}
 rclock clocksource clk 50
 xclkgen clk en phi1 phi1b phi1e phi2 phi2b vdd 0 snotrack_clkgen
 
-* thirteen tones from 50 MHz to 3 GHz, 10 mV per side each, through 50 ohm per side
-bsum tones 0 v = {tone}*(
-+ sin(1*{omega}*time+0.0) + sin(4*{omega}*time+0.7) + sin(8*{omega}*time+2.8)
-+ + sin(10*{omega}*time+0.017) + sin(12*{omega}*time+4.917) + sin(14*{omega}*time+4.934)
-+ + sin(16*{omega}*time+0.068) + sin(20*{omega}*time+2.885) + sin(24*{omega}*time+0.819)
-+ + sin(30*{omega}*time+0.153) + sin(40*{omega}*time+0.887) + sin(50*{omega}*time+3.021)
-+ + sin(60*{omega}*time+0.272))
+.include track_tones.inc
 binput_p sourcep 0 v = {vdd/2} + v(tones)
 binput_n sourcen 0 v = {vdd/2} - v(tones)
 rsource_p sourcep inp 50
@@ -58,45 +51,8 @@ let start = 60e-9
 let stop = 80e-9
 let across = v(ap) - v(xp) - v(an) + v(xn)
 let source = v(sourcep) - v(sourcen)
-compose multiples values 1 4 8 10 12 14 16 20 24 30 40 50 60
-let gains = vector(13)
-let index = 0
-while index < 13
-  let omega_k = 2*pi*50e6*multiples[index]
-  let across_s = across*sin(omega_k*time)
-  let across_c = across*cos(omega_k*time)
-  let source_s = source*sin(omega_k*time)
-  let source_c = source*cos(omega_k*time)
-  meas tran a_s integ across_s from=$&start to=$&stop
-  meas tran a_c integ across_c from=$&start to=$&stop
-  meas tran s_s integ source_s from=$&start to=$&stop
-  meas tran s_c integ source_c from=$&start to=$&stop
-  let gains[index] = sqrt(a_s^2 + a_c^2)/sqrt(s_s^2 + s_c^2)
-  let index = index + 1
-end
 
-* first fall below -3 dB from the 50 MHz gain, interpolated in log frequency
-let reference = gains[0]
-let bandwidth = 0
-let index = 1
-while index < 13
-  let relative = 20*log10(gains[index]/reference)
-  let frequency = 50*multiples[index]
-  echo "$&frequency MHz: $&relative dB"
-  if bandwidth = 0
-    if relative < -3.0103
-      let previous = 20*log10(gains[index-1]/reference)
-      let low = log10(50*multiples[index-1])
-      let high = log10(frequency)
-      let bandwidth = 10^(low + (high - low)*(-3.0103 - previous)/(relative - previous))
-    end
-  end
-  let index = index + 1
-end
-if bandwidth > 0
-  echo "bw_mhz = $&bandwidth"
-else
-  echo "track gain stays within 3 dB up to 3000 MHz"
-end
+* gain at each tone and the -3 dB point
+.include track_gain.inc
 .endc
 .end
