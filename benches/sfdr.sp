@@ -3,8 +3,9 @@
 .include fixture.inc
 .option method=gear reltol=1e-4
 .ic v(xdut.xcore.cmc)=0.365 v(outp)={vdd/2} v(outn)={vdd/2}
-.param step=10p
+.param step=10p beta=0.83
 .csparam limit={step}
+.csparam feedback={beta}
 
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
@@ -16,7 +17,8 @@ vtone_n sourcen 0 sin({vdd/2} -0.2 141.875meg 0 0 0)
 
 .control
 echo "step limit $&limit s"
-save v(clk) v(outp) v(outn) v(xdut.xcore.vocm)
+save v(clk) v(outp) v(outn) v(xdut.xcore.vocm) v(xdut.xcore.phi1e)
++ v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.ap) v(xdut.xcore.an)
 tran $&limit 1800n 0 $&limit
 
 * common mode at the first sample, four warm-up cycles in
@@ -32,5 +34,9 @@ let differential = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr_wave.txt v(clk) differential
+
+* charge frozen on x, referred to the input as v(a) - v(x)/beta, read after phi1e falls
+let sampled = v(xdut.xcore.ap) - v(xdut.xcore.an) - (v(xdut.xcore.xp) - v(xdut.xcore.xn))/feedback
+wrdata sampled_wave.txt v(xdut.xcore.phi1e) sampled
 .endc
 .end

@@ -63,6 +63,20 @@ def held_samples(time, clock, signal, delay, skip, count):
     return np.interp(instants, time, signal)
 
 
+def frozen_samples(time, phase, signal, clock_edges, delay, limit):
+    """Read the signal after the first falling edge of the sampling phase that follows each clock edge."""
+    phase_edges = falling_edges(time, phase)
+    instants = []
+    for edge in clock_edges:
+        later = phase_edges[phase_edges >= edge]
+        if len(later) == 0 or later[0] > edge + limit:
+            raise MeasurementError(f"no falling edge of the sampling phase within {limit:.3g} s of the clock edge at {edge:.4g} s")
+        instants.append(later[0] + delay)
+    if instants[-1] > time[-1]:
+        raise MeasurementError(f"last sample at {instants[-1]:.4g} s is after the end of the record")
+    return np.interp(instants, time, signal)
+
+
 def folded_bin(harmonic, fundamental, length):
     index = (harmonic * fundamental) % length
     return min(index, length - index)
@@ -110,23 +124,37 @@ def main(argv=None):
     parser.add_argument("--delay", default="22n", help="sampling delay after the falling clock edge")
     parser.add_argument("--skip", type=int, default=4, help="falling edges of warm-up to skip")
     parser.add_argument("--samples", type=int, default=32, help="samples in the coherent record")
+    parser.add_argument("--sampled-wave", help="wrdata file: time, sampling phase, charge frozen on the sampling capacitors")
+    parser.add_argument("--sampled-delay", default="0.1n", help="read delay after the falling edge of the sampling phase that follows each clock edge")
     args = parser.parse_args(argv)
 
-    path = args.wave
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    def located(path):
+        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+            return os.path.join(os.environ["SIGNOFF_DIR"], path)
+        return path
+
+    # measure every record before printing, so a bad second file prints no figure
+    results = []
     try:
-        time, clock, signal = read_waveform(path)
-        samples = held_samples(time, clock, signal, parse_time(args.delay), args.skip, args.samples)
-        figures = spectrum_figures(samples)
-    except MeasurementError as error:
+        delay = parse_time(args.delay)
+        time, clock, signal = read_waveform(located(args.wave))
+        samples = held_samples(time, clock, signal, delay, args.skip, args.samples)
+        results.append(("", spectrum_figures(samples)))
+        if args.sampled_wave:
+            edges = falling_edges(time, clock)[args.skip:args.skip + args.samples]
+            phase_time, phase, charge = read_waveform(located(args.sampled_wave))
+            frozen = frozen_samples(phase_time, phase, charge, edges, parse_time(args.sampled_delay), delay)
+            results.append(("sampled_", spectrum_figures(frozen)))
+    except (MeasurementError, ValueError) as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
 
-    print(f"spectrum: {args.samples} samples, tone in bin {figures['fundamental_bin']} "
-          f"at {figures['fundamental_amplitude']:.4f} V, worst spur in bin {figures['worst_bin']}")
-    for name in ("sfdr_dbc", "hd2_dbc", "hd3_dbc"):
-        print(f"{name} = {figures[name]:.3f}")
+    for prefix, figures in results:
+        label = "sampled charge" if prefix else "held output"
+        print(f"spectrum: {label}, {args.samples} samples, tone in bin {figures['fundamental_bin']} "
+              f"at {figures['fundamental_amplitude']:.4f} V, worst spur in bin {figures['worst_bin']}")
+        for name in ("sfdr_dbc", "hd2_dbc", "hd3_dbc"):
+            print(f"{prefix}{name} = {figures[name]:.3f}")
     return 0
 
 

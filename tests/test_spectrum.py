@@ -142,3 +142,67 @@ def test_command_line_prints_figures(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "measure" / "spectrum.py"), "--wave", str(path)],
                             capture_output=True, text=True, check=True)
     assert "sfdr_dbc = 68.000" in result.stdout
+
+
+def test_sampled_record_beside_held(tmp_path, capsys):
+    held = write_wave(tmp_path / "wave.txt", with_warmup(tone_record(hd3=-64.0)))
+    sampled = write_wave(tmp_path / "sampled.txt", with_warmup(tone_record(hd3=-78.0, hd2=-90.0)))
+    assert run(held, "--sampled-wave", str(sampled), "--sampled-delay", "1n") == 0
+    out = capsys.readouterr().out
+    assert "hd3_dbc = -64.0" in out
+    assert "sampled_hd3_dbc = -78.0" in out
+    assert "sampled_hd2_dbc = -90.0" in out
+    assert "sampled_sfdr_dbc = 78.0" in out
+
+
+def test_sampled_record_read_at_its_own_delay(tmp_path, capsys):
+    # a clean tone just after each falling edge, junk in the next track phase
+    clean = np.append(with_warmup(tone_record(hd3=-80.0)), 0.0)
+    junk = np.append(with_warmup(tone_record(amplitude=0.3, bin_=5)), 0.0)
+    held = write_wave(tmp_path / "wave.txt", with_warmup(tone_record(hd3=-64.0)))
+    sampled = write_wave(tmp_path / "sampled.txt", clean, other=junk)
+    assert run(held, "--sampled-wave", str(sampled), "--sampled-delay", "1n") == 0
+    assert "sampled_hd3_dbc = -80.0" in capsys.readouterr().out
+    assert run(held, "--sampled-wave", str(sampled), "--sampled-delay", "26n") == 0
+    assert "tone in bin 5" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+def test_bad_sampled_record_fails(tmp_path, capsys, damage):
+    held = write_wave(tmp_path / "wave.txt", with_warmup(tone_record()))
+    sampled = write_wave(tmp_path / "sampled.txt", with_warmup(tone_record()))
+    if damage == "missing":
+        sampled.unlink()
+    elif damage == "garbled":
+        lines = sampled.read_text().splitlines()
+        lines[120] = "1.0e-8 0.0 x"
+        sampled.write_text("\n".join(lines) + "\n")
+    else:
+        sampled = write_wave(sampled, with_warmup(tone_record())[:20])
+    assert run(held, "--sampled-wave", str(sampled)) == 1
+    assert "sfdr_dbc" not in capsys.readouterr().out
+
+
+def test_sampled_record_paired_with_clock_edges(tmp_path, capsys):
+    # the sampling phase misses its first falling edge, as it does when the phases start in hold
+    held = write_wave(tmp_path / "wave.txt", with_warmup(tone_record(hd3=-64.0)))
+    sampled = write_wave(tmp_path / "sampled.txt", with_warmup(tone_record(hd3=-80.0)))
+    lines = sampled.read_text().splitlines()
+    for row in range(1, len(lines)):
+        fields = lines[row].split()
+        if float(fields[0]) < PERIOD:
+            lines[row] = f"{fields[0]} 0.0 {fields[2]}"
+    sampled.write_text("\n".join(lines) + "\n")
+    assert run(held, "--sampled-wave", str(sampled), "--sampled-delay", "1n") == 0
+    assert "sampled_hd3_dbc = -80.0" in capsys.readouterr().out
+
+
+def test_sampled_record_without_phase_edges_fails(tmp_path, capsys):
+    held = write_wave(tmp_path / "wave.txt", with_warmup(tone_record()))
+    sampled = write_wave(tmp_path / "sampled.txt", with_warmup(tone_record()))
+    lines = sampled.read_text().splitlines()
+    lines[1:] = [f"{line.split()[0]} 1.2 {line.split()[2]}" for line in lines[1:]]
+    lines[1] = lines[1].replace(" 1.2 ", " 0.0 ")
+    sampled.write_text("\n".join(lines) + "\n")
+    assert run(held, "--sampled-wave", str(sampled)) == 1
+    assert "sfdr_dbc" not in capsys.readouterr().out
