@@ -2,10 +2,11 @@
 .include ../circuits/snotrack.spice
 .include fixture.inc
 .option method=gear reltol=1e-4
+.param enable_at=255n
 
-* supply ramps in 100 ns, en rises at full supply during a track phase
+* supply ramps in 100 ns, en rises at full supply at a chosen phase of the clock
 vramp vdd 0 pwl(0 0 100n {vdd})
-venable en 0 pwl(0 0 255n 0 255.1n {vdd})
+venable en 0 pwl(0 0 {enable_at} 0 {enable_at + 0.1n} {vdd})
 vpulse clockpulse 0 pulse(1 0 25n 100p 100p 24.9n 50n)
 bclock clocksource 0 v = v(clockpulse)*v(vdd)
 
@@ -18,8 +19,26 @@ binput_n sourcen 0 v = v(vdd)/2 + 0.1*v(vdd)/{vdd} - v(level)/2
 
 .control
 save all
-tran 20p 560n 0 20p uic
 listing e > expanded.txt
-write stress.raw
+
+* Step en over one clock period, which is high from 250 to 275 ns and low to 300 ns.
+* Only the first run goes on into the tone. The others stop after the second hold at
+* 375 ns to keep the bench near 8 CPU-minutes.
+setplot const
+let run = 1
+foreach when 255n 270n 282n 294n
+  alterparam enable_at=$when
+  reset
+  if run = 1
+    tran 20p 560n 0 20p uic
+  else
+    tran 20p 400n 0 20p uic
+  end
+  echo "en at $when, run $&run"
+  set file = stress_$&run
+  write {$file}.raw
+  destroy all
+  let run = run + 1
+end
 .endc
 .end

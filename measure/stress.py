@@ -143,29 +143,41 @@ def missing_junctions(devices):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Largest terminal voltage of every MOS device")
-    parser.add_argument("--raw", required=True, help="ngspice raw file of the transient")
+    parser.add_argument("--raw", required=True, nargs="+", help="ngspice raw files of the transients, the worst of all is kept")
     parser.add_argument("--listing", required=True, help="output of 'listing expand'")
     parser.add_argument("--top", type=int, default=5, help="worst devices to list")
     args = parser.parse_args(argv)
 
     base = os.environ.get("SIGNOFF_DIR", "")
-    raw = os.path.join(base, args.raw) if base and not os.path.isabs(args.raw) else args.raw
-    listing = os.path.join(base, args.listing) if base and not os.path.isabs(args.listing) else args.listing
+
+    def located(path):
+        return os.path.join(base, path) if base and not os.path.isabs(path) else path
+
+    # read every run before printing, so one bad file prints no figure
     try:
-        devices = read_devices(listing)
-        results = device_stress(read_raw(raw), devices)
+        devices = read_devices(located(args.listing))
+        runs = []
+        for path in args.raw:
+            print(f"stress: reading {path}")
+            runs.append((path, device_stress(read_raw(located(path)), devices)))
     except MeasurementError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
 
-    count = len({name for _, name, _, _ in results})
-    print(f"stress: {count} devices read")
+    for path, results in runs:
+        value, name, pair, when = results[0]
+        print(f"stress: {path} worst {name} {pair} {value:.4f} V at {when * 1e9:.3f} ns")
+
+    results = sorted(((value, name, pair, when, path) for path, found in runs
+                      for value, name, pair, when in found), key=lambda item: item[0], reverse=True)
+    count = len({item[1] for item in results})
+    print(f"stress: {count} devices read in {len(runs)} runs")
     seen = set()
-    for value, name, pair, when in results:
+    for value, name, pair, when, path in results:
         if name in seen:
             continue
         seen.add(name)
-        print(f"stress: {name} {pair} {value:.4f} V at {when * 1e9:.3f} ns")
+        print(f"stress: {name} {pair} {value:.4f} V at {when * 1e9:.3f} ns in {path}")
         if len(seen) == args.top:
             break
     missing = missing_junctions(devices)

@@ -80,6 +80,10 @@ def run(tmp_path, devices, data=None, binary=True):
     return stress.main(["--raw", str(raw), "--listing", str(listing)])
 
 
+def worst_line(text):
+    return next(line for line in text.splitlines() if line.startswith("stress: n."))
+
+
 def figure(text):
     return float(text.split("vmax_v = ")[1].split()[0])
 
@@ -106,8 +110,8 @@ def test_worst_device_in_either_order(tmp_path, capsys):
     assert run(tmp_path, [PMOS, NMOS], data) == 0
     second = capsys.readouterr().out
     assert figure(first) == figure(second) == pytest.approx(1.2, abs=1e-6)
-    assert first.splitlines()[1].startswith("stress: n.x1.xm2")
-    assert second.splitlines()[1].startswith("stress: n.x1.xm2")
+    assert worst_line(first).startswith("stress: n.x1.xm2")
+    assert worst_line(second).startswith("stress: n.x1.xm2")
 
 
 def test_drain_peak_at_its_own_time(tmp_path, capsys):
@@ -204,3 +208,42 @@ write stress.raw
     assert figure(out) == pytest.approx(1.35, abs=2e-3)
     assert "n.x1.xn.nsg13_lv_nmos vgd 1.35" in out
     assert "n.x1.xp.nsg13_lv_pmos vgd 1.35" in out
+
+
+def several_runs(tmp_path, peaks):
+    paths = []
+    for index, peak in enumerate(peaks):
+        data = vectors()
+        data["v(x1.g)"] = ramp(3 + index, peak, base=0.2)
+        paths.append(str(write_raw(tmp_path / f"stress_{index}.raw", data)))
+    listing = write_listing(tmp_path / "expanded.txt", [NMOS])
+    return paths, str(listing)
+
+
+@pytest.mark.parametrize("peaks, worst, where", [([1.45, 1.21, 1.31], 1.35, "stress_0.raw"),
+                                                 ([1.21, 1.31, 1.45], 1.35, "stress_2.raw")])
+def test_worst_of_several_runs(tmp_path, capsys, peaks, worst, where):
+    # Vgs peaks at the gate level less the 0.1 V source
+    paths, listing = several_runs(tmp_path, peaks)
+    assert stress.main(["--raw", *paths, "--listing", listing]) == 0
+    out = capsys.readouterr().out
+    assert figure(out) == pytest.approx(worst, abs=1e-6)
+    assert worst_line(out).endswith(where)
+    assert "in 3 runs" in out
+
+
+@pytest.mark.parametrize("position", [0, 2])
+def test_missing_run_fails(tmp_path, capsys, position):
+    paths, listing = several_runs(tmp_path, [1.21, 1.31, 1.45])
+    os.remove(paths[position])
+    assert stress.main(["--raw", *paths, "--listing", listing]) == 1
+    assert "vmax_v" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("position", [0, 2])
+def test_truncated_run_fails(tmp_path, capsys, position):
+    paths, listing = several_runs(tmp_path, [1.21, 1.31, 1.45])
+    content = Path(paths[position]).read_bytes()
+    Path(paths[position]).write_bytes(content[:len(content) // 2])
+    assert stress.main(["--raw", *paths, "--listing", listing]) == 1
+    assert "vmax_v" not in capsys.readouterr().out
