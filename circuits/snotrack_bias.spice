@@ -7,39 +7,43 @@ xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Reference diode
+* Every branch below runs at four times the bench current, so the bias lines and the
+* 2 pF of OTA gates on them settle within about 35 ns of en at fast.
 * 20 uA at the OTA sink density
 xref ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
 
 * PMOS source level
-xmirp vbp ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
-* 20 uA at a high density, so the OTA sources and tail run near 0.2 V saturation voltage
-xrefp refp vbp vdd vdd sg13_lv_pmos w=9.6u l=0.6u ng=2
-xrefpc vbp vbpc refp vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
+xmirp vbp ibias vss vss sg13_lv_nmos w=32u l=1u ng=8
+* 80 uA at a high density, so the OTA sources and tail run near 0.2 V saturation voltage
+xrefp refp vbp vdd vdd sg13_lv_pmos w=38.4u l=0.6u ng=8
+xrefpc vbp vbpc refp vdd sg13_lv_pmos w=76.8u l=0.5u ng=16
 
 * PMOS cascode level
-xmirpc vbpc ibias vss vss sg13_lv_nmos w=4u l=1u
-* narrow long diode, so vbpc clears the 0.2 V source saturation voltage
-xdiopc vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=0.6u
+xmirpc vbpc ibias vss vss sg13_lv_nmos w=16u l=1u ng=4
+* Sized so that the OTA sources sit at the edge of saturation at slow (0.18 V), which
+* leaves the output cascodes room for the 0.74 V top of the swing at 1.08 V and 70 C.
+xdiopc vbpc vbpc vdd vdd sg13_lv_pmos w=6.8u l=0.6u ng=4
 
 * NMOS cascode level
-xsrcnc refnc_p vbp vdd vdd sg13_lv_pmos w=4.8u l=0.6u
-xsrcncc vbnc vbpc refnc_p vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-* narrow long diode, so vbnc clears the 0.2 V sink saturation voltage
-xdionc vbnc vbnc vss vss sg13_lv_nmos w=1u l=1.5u
+xsrcnc refnc_p vbp vdd vdd sg13_lv_pmos w=19.2u l=0.6u ng=4
+xsrcncc vbnc vbpc refnc_p vdd sg13_lv_pmos w=38.4u l=0.5u ng=8
+* Sized to hold the fold nodes near 0.23 V at slow. The sinks then sit at the edge of
+* saturation, and the output cascodes keep their headroom down to 0.34 V.
+xdionc vbnc vbnc vss vss sg13_lv_nmos w=6u l=1.5u ng=4
 
 * NMOS sink level
-xsrcn refn_p vbp vdd vdd sg13_lv_pmos w=9.6u l=0.6u ng=2
-xsrcnn vbn vbpc refn_p vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
-xrefnc vbn vbnc refn vss sg13_lv_nmos w=16u l=0.5u ng=4
-* one finger of the fold sinks, for their 0.2 V saturation voltage
-xrefn refn vbn vss vss sg13_lv_nmos w=4u l=1u
+xsrcn refn_p vbp vdd vdd sg13_lv_pmos w=38.4u l=0.6u ng=8
+xsrcnn vbn vbpc refn_p vdd sg13_lv_pmos w=76.8u l=0.5u ng=16
+xrefnc vbn vbnc refn vss sg13_lv_nmos w=64u l=0.5u ng=16
+* four fingers of the fold sinks, for their 0.2 V saturation voltage
+xrefn refn vbn vss vss sg13_lv_nmos w=16u l=1u ng=4
 
 * Common-mode control level
 * replica of the cmc-steered sinks at the same current density
-xsrccm refcm_p vbp vdd vdd sg13_lv_pmos w=4.8u l=0.6u
-xsrccmc vbcm vbpc refcm_p vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-xrefcmc vbcm vbnc refcm vss sg13_lv_nmos w=8u l=0.5u ng=2
-xrefcm refcm vbcm vss vss sg13_lv_nmos w=4u l=0.5u
+xsrccm refcm_p vbp vdd vdd sg13_lv_pmos w=19.2u l=0.6u ng=4
+xsrccmc vbcm vbpc refcm_p vdd sg13_lv_pmos w=38.4u l=0.5u ng=8
+xrefcmc vbcm vbnc refcm vss sg13_lv_nmos w=32u l=0.5u ng=8
+xrefcm refcm vbcm vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 
 * Power-down clamps
 xoffib ibias enb vss vss sg13_lv_nmos w=2u l=0.13u
@@ -77,8 +81,7 @@ xondiv divon enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xcdivon divon vss cap_cmim w=26u l=26u
 
 * Decoupling
-* 0.5 pF per bias line, so the mirrors settle within about 20 ns of enable and the OTA is
-* biased by the first hold phase
+* 0.5 pF per bias line
 xcbp vbp vdd cap_cmim w=18u l=18u
 xcbpc vbpc vdd cap_cmim w=18u l=18u
 xcbnc vbnc vss cap_cmim w=18u l=18u

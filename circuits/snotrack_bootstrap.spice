@@ -32,11 +32,13 @@ xinput in gate bottom vss sg13_lv_nmos w=1u l=0.13u
 * Sized between two limits. A stronger device turns the top PMOS off before the gate has
 * followed the top plate down, and a weaker one lets the phi1 edge push pgate above vdd.
 xrelease vdd phi1 pgate vdd sg13_lv_pmos w=0.5u l=0.13u
-* The resistor (about 100 kohm) sets some 10 uA, so pgate descends slowly and the gate rise takes
-* about 0.45 ns at fast. A long-channel device here coupled its channel charge into the
+* The resistor (about 300 kohm) sets a few microamperes, so pgate descends slowly and the gate
+* rise is paced. The same current flows through the follow device for the whole track phase,
+* and at 100 kohm it held pgate 150 mV below the bottom plate when hot, which put 1.41 V on
+* the top PMOS at fast and 70 C. A long-channel device here coupled its channel charge into the
 * floating node and read over 9 V at power-up in simulation.
 xstart pgate phi1 weak vss sg13_lv_nmos w=0.3u l=0.13u
-xweak weak vss vss rhigh w=0.5u l=50u
+xweak weak vss vss rhigh w=0.5u l=150u
 * Long channel paces the gate rise once it starts. It holds pgate within
 * about 60 mV of the bottom plate in track and lets pgate fall with it at the end.
 xfollow pgate gate bottom vss sg13_lv_nmos w=0.3u l=2u

@@ -23,8 +23,9 @@ xcmn foldn cmc vss vss sg13_lv_nmos w=38u l=0.5u ng=10
 xcmp foldp cmc vss vss sg13_lv_nmos w=38u l=0.5u ng=10
 
 * NMOS cascodes
-xncn outn vbnc foldn vss sg13_lv_nmos w=128u l=0.5u ng=32
-xncp outp vbnc foldp vss sg13_lv_nmos w=128u l=0.5u ng=32
+* wide for a low saturation voltage, so the output reaches 0.34 V at 1.08 V and 70 C
+xncn outn vbnc foldn vss sg13_lv_nmos w=256u l=0.5u ng=64
+xncp outp vbnc foldp vss sg13_lv_nmos w=256u l=0.5u ng=64
 
 * PMOS cascodes
 xpcn outn vbpc srcn vdd sg13_lv_pmos w=144u l=0.5u ng=30
