@@ -124,3 +124,27 @@ limits.
      - ``loop`` also runs the common-mode loop with one 1 pF cap_cmim across the outputs and
        no grounded load, and prints the lower margin.
      - Row stability_cm.
+   * - 16
+     - SFDR is 65.8 dBc at slow and falls under the 64 dBc stretch row at the fast-hot-low
+       crossing. It is third-harmonic limited and flat with input frequency.
+     - serious
+     - The charge frozen on the x nodes showed that the hold stage makes the HD3. The OTA
+       output cascodes now keep their headroom over the 0.34 to 0.74 V swing at 1.08 V and
+       70 C (lower fold nodes, higher vbpc, wider NMOS cascodes).
+     - ``sfdr`` prints sampled_hd3_dbc beside hd3_dbc at every corner. The crossings run
+       covers fast_hot_low, slow with bcs passives and fast with wcs passives.
+   * - 21
+     - With en in the low half of the clock the first hold starts 30 to 45 ns after en,
+       before the bias lines settle, and x dips below ground (1.49 to 1.68 V at fast).
+     - serious
+     - Bias branches at four times the bench current, so the lines settle within about
+       35 ns of en.
+     - ``vstress`` raises en at 255, 270, 282 and 294 ns, one clock period in both halves,
+       and ``measure/stress.py`` keeps the worst of the four runs (row stress).
+   * - 22
+     - At fast and 70 C the bootstrap's top-plate PMOS and follow device reach 1.413 V,
+       because pgate sits about 150 mV below the bottom plate when hot.
+     - serious
+     - The start resistor of the bootstrap is three times longer, so less current flows
+       through the follow device in track.
+     - Row stress_hot runs ``vstress`` at fast and 70 C.

@@ -11,6 +11,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The input device reached 1.5 to 1.7 V at the end of track** because the bottom plate fell ahead of the gate. The bottom-plate device stays at 1 um, and the release PMOS is sized so that the top PMOS stays on while the plate falls.
 - **Over 9 V on an internal node at power-up** in simulation. The channel charge of a 0.3/4 um device coupled into a floating node in the model. The device was replaced by an rhigh resistor.
 - **A phi1 pass device that raised the bottom plate at track start put 1.6 V on the charge PMOS,** because the top plate rose to vdd + vin while the gate was still low. The device was removed.
+- **The top-plate PMOS and the follow device reached 1.41 V at fast and 70 C** (vstress). The start current through the 100 kohm rhigh rises when hot, because rhigh has a negative temperature coefficient, and it flows through the long follow device for the whole track phase. pgate then sat about 150 mV below the bottom plate. The resistor is now 300 kohm, and the worst device at fast and 70 C reads 1.356 V.
 
 ## Switches and clock generator
 
@@ -37,6 +38,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The OTA input pair saw 1.42 V in the first hold after enable** (vstress at fast). The bias lines, each with 1.35 pF of decoupling and charged by 20 uA, were still settling, so the fold sinks were off and the tail sat at 1.3 V while the x node dipped below ground at the start of hold. The decoupling is now 0.5 pF per line.
 
 - **Bias cascode PMOS saw 1.42 V at the end of the supply ramp** (vstress at fast). With en low, the nodes between the PMOS mirrors and their cascodes float, and the end of the ramp carried them 0.1 V above vdd. Small PMOS clamps hold them at vdd while disabled.
+
+- **The OTA input pair saw 1.51 to 1.72 V when en rose in the low half of the clock** (vstress at fast, en at 282, 290 and 297 ns). The enable latch lets the first track start at the next rising clk edge, so the first hold came 30 to 45 ns after en. vbpc is parked at vdd while disabled and was pulled down by 10 uA into about 2 pF of cascode gates, and the vbp diode cannot conduct until its cascode gate has fallen, so the bias lines needed about 100 ns. The tail then sat at vdd while the x nodes went below ground. Every bias branch now runs at four times the bench current with the same densities, which costs about 0.25 mW, and the lines settle within about 35 ns. The worst device over four enable phases is 1.361 V at fast.
+- **SFDR was 65.8 dBc at slow, third-harmonic limited and flat with input frequency** (sfdr at slow). The charge frozen on the x nodes had an HD3 of -81.6 dBc, so the hold stage made the distortion. At 1.08 V and 70 C the OTA had a DC gain of 150 at the centre and only 68 at ±0.4 V of differential output, because the fold nodes sat at 0.26 V and the PMOS sources left their cascodes about 0.1 V at the ends of the 0.34 to 0.74 V swing. The fold nodes were lowered to about 0.23 V and vbpc raised by 80 mV through the bias diodes, and the NMOS cascodes were doubled to 256 um. A DC sweep of the hold stage now predicts -79 dBc of static HD3 at slow, and the SFDR at slow is 74.3 dBc.
 
 ## Benches
 
