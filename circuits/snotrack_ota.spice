@@ -18,9 +18,9 @@ xsinkp foldp vbn vss vss sg13_lv_nmos w=56u l=1u ng=14
 * The output common mode sits at vocm when cmc equals vbcm, which the bias block makes on
 * a replica of these devices. A current imbalance at the fold moves it by that current over
 * the gm of these devices, so they are wide enough to keep mismatch under about 8 mV, and
-* their 3.8 um fingers centre it at typ.
-xcmn foldn cmc vss vss sg13_lv_nmos w=38u l=0.5u ng=10
-xcmp foldp cmc vss vss sg13_lv_nmos w=38u l=0.5u ng=10
+* their 4 um fingers centre it at typ.
+xcmn foldn cmc vss vss sg13_lv_nmos w=40u l=0.5u ng=10
+xcmp foldp cmc vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 
 * NMOS cascodes
 * wide for a low saturation voltage, so the output reaches 0.34 V at 1.08 V and 70 C
