@@ -39,6 +39,10 @@ All figures come from one `signoff run signoff/snotrack.toml` of this revision, 
 
 The SFDR is limited by the third harmonic at every corner (-65.8 dBc at slow). The noise splits into 140 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ (β = 0.83). The model, the sequencer and the drawn core are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 18 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ.
 
+The table predates the hold-stage headroom and faster bias start described in the design notes (Hold stage and bias), and its rows will be refreshed by the next whole sign-off run.
+
+The sfdr bench prints sampled_hd3_dbc beside hd3_dbc. It is the HD3 of the charge frozen on the x nodes, read as v(a) − v(x)/β just after phi1e falls. When the held output is much worse than the sampled charge, the hold stage makes the distortion, and when the two agree, the track path does. The vstress bench raises en at four phases of one clock period (255, 270, 282 and 294 ns, both halves of the clock) and reports the worst device over the four runs. The row stress_hot holds the same 1.42 V limit at fast and 70 C.
+
 ## Getting started
 
 The project needs ngspice 45 with OSDI, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.

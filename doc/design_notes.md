@@ -40,7 +40,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Bias cascode PMOS saw 1.42 V at the end of the supply ramp** (vstress at fast). With en low, the nodes between the PMOS mirrors and their cascodes float, and the end of the ramp carried them 0.1 V above vdd. Small PMOS clamps hold them at vdd while disabled.
 
 - **The OTA input pair saw 1.51 to 1.72 V when en rose in the low half of the clock** (vstress at fast, en at 282, 290 and 297 ns). The enable latch lets the first track start at the next rising clk edge, so the first hold came 30 to 45 ns after en. vbpc is parked at vdd while disabled and was pulled down by 10 uA into about 2 pF of cascode gates, and the vbp diode cannot conduct until its cascode gate has fallen, so the bias lines needed about 100 ns. The tail then sat at vdd while the x nodes went below ground. Every bias branch now runs at four times the bench current with the same densities, which costs about 0.25 mW, and the lines settle within about 35 ns. The worst device over four enable phases is 1.361 V at fast.
-- **SFDR was 65.8 dBc at slow, third-harmonic limited and flat with input frequency** (sfdr at slow). The charge frozen on the x nodes had an HD3 of -81.6 dBc, so the hold stage made the distortion. At 1.08 V and 70 C the OTA had a DC gain of 150 at the centre and only 68 at ±0.4 V of differential output, because the fold nodes sat at 0.26 V and the PMOS sources left their cascodes about 0.1 V at the ends of the 0.34 to 0.74 V swing. The fold nodes were lowered to about 0.23 V and vbpc raised by 80 mV through the bias diodes, and the NMOS cascodes were doubled to 256 um. A DC sweep of the hold stage now predicts -79 dBc of static HD3 at slow, and the SFDR at slow is 74.3 dBc.
+- **SFDR was 65.8 dBc at slow, third-harmonic limited and flat with input frequency** (sfdr at slow). The charge frozen on the x nodes had an HD3 of -81.6 dBc, so the hold stage made the distortion. At 1.08 V and 70 C the OTA had a DC gain of 150 at the centre and only 68 at ±0.4 V of differential output, because the fold nodes sat at 0.26 V and the PMOS sources left their cascodes about 0.1 V at the ends of the 0.34 to 0.74 V swing. The fold nodes were lowered to about 0.23 V and vbpc raised by 80 mV through the bias diodes, and the NMOS cascodes were doubled to 256 um. A DC sweep of the hold stage now predicts -79 dBc of static HD3 at slow. The SFDR is 73.2 dBc at slow and 73.4 dBc at the fast-hot-low crossing (ff, 1.08 V, 70 C, bcs passives).
+- **The new bias levels moved the output common mode by about 3 mV at every corner** (func at typ, 2.8 mV off at the first measured sample against 0.1 mV before). In a DC sweep the OTA needed cmc 3.9 mV above vbcm at typ. A replica cascode at the density of the OTA cascodes made it worse (11.8 mV) and was not kept. The cmc-steered sinks now have 4 um fingers, equal to those of their replica, which leaves cmc within 0.5 mV of vbcm at typ and the first sample 1.4 mV off.
 
 ## Benches
 
