@@ -16,7 +16,7 @@ BOOTSTRAP = {
     "xinput": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "xrelease": ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
     "xstart": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
-    "xweak": ("rhigh", {"w": "0.5u", "l": "50u"}),
+    "xweak": ("rhigh", {"w": "0.5u", "l": "150u", "NumberOfSegments": "3", "SegmentConnection": "Serial"}),
     "xfollow": ("nmos", {"w": "0.3u", "l": "2u", "ng": "1"}),
 }
 SAMPLER = {
@@ -303,18 +303,23 @@ def draw_half(drawing, side, geometry):
     reach(spans_upper, "vss", x_tie)
     reach(spans_lower, "vss", x_tie)
 
-    # Place the weak start resistor along the bottom
-    resistor = drawing.pcell(*BOOTSTRAP["xweak"])
-    pads = drawing.shapes_of(resistor, "Metal1")
-    length = um(BOOTSTRAP["xweak"][1]["l"])
+    # Place the weak start resistor along the bottom, its segments in series below one another
+    name, params = BOOTSTRAP["xweak"]
+    segments = int(params.get("NumberOfSegments", 1))
+    segment_params = dict(params, l=f"{um(params['l']) / segments:g}u")
+    resistor = drawing.pcell(name, segment_params)
+    metal = drawing.shapes_of(resistor, "Metal1")
+    bridges = [box for box in metal if box[2] - box[0] > 1.0]
+    pads = [box for box in metal if box not in bridges
+            and not any(b[0] <= box[0] and box[2] <= b[2] and b[1] <= box[1] and box[3] <= b[3] for b in bridges)]
     y_resistor = lower(LOWER[-1]) - 1.5
-    x_resistor = geometry["row_start"]
-    # R90 turns the resistor along x, so its pads end up at x0 - y and y0 + x
-    half.place(resistor, x_resistor + length + 0.5, y_resistor - 0.25, 1)
-    ends = sorted(x_resistor + length + 0.5 - (pad[1] + pad[3]) / 2 for pad in pads)
-    for x_pad, generic in zip(ends, ["weak", "vss"]):
-        half.via("Metal1", "Via1", "Metal2", x_pad, y_resistor, generic)
-        half.box("Metal2", x_pad - STUB / 2, y_resistor, x_pad + STUB / 2, lower(generic) + PAD / 2, generic)
+    x_resistor = geometry["row_start"] + 0.5
+    # R270 turns the segments along x and stacks them downwards: a pad at (x, y) lands at x0 + y, y0 - x
+    half.place(resistor, x_resistor, y_resistor + 0.25, 3)
+    ends = sorted((x_resistor + (pad[1] + pad[3]) / 2, y_resistor + 0.25 - (pad[0] + pad[2]) / 2) for pad in pads)
+    for (x_pad, y_pad), generic in zip(ends, ["weak", "vss"]):
+        half.via("Metal1", "Via1", "Metal2", x_pad, y_pad, generic)
+        half.box("Metal2", x_pad - STUB / 2, y_pad, x_pad + STUB / 2, lower(generic) + PAD / 2, generic)
         half.via("Metal2", "Via2", "Metal3", x_pad, lower(generic), generic)
         reach(spans_lower, generic, x_pad)
 
