@@ -2,7 +2,7 @@
 .include ../circuits/snotrack.spice
 .option method=gear reltol=1e-4
 .param inject_v=1 inject_i=0 sign=-1 ground_load=36.5u across_load=0.5u
-.param ref_xp=0.25 ref_xn=0.25 ref_r=1e9
+.param ref_xp=0.25 ref_xn=0.25 ref_r=1e9 servo_gain=10
 
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
@@ -36,9 +36,7 @@ iprobe_n 0 ota_outn dc 0 ac {inject_i*sign}
 * at DC alone. They are 1 Gohm while the transient settles, and 1 Mohm in the
 * analysis, because switch leakage at slow_cold (some nanoamperes) moves a node held by
 * 1 Gohm by hundreds of millivolts. 1 Mohm against about 0.7 pF leaves the loop above 250 kHz.
-* The servo gain is 10, which holds the common mode within a millivolt. With 100 the operating
-* point of the extracted core found no DC solution at slow_cold and fell back to a transient.
-bservo servo 0 v = v(xdut.vbcm) + 10*((v(outp) + v(outn))/2 - v(xdut.vocm))
+bservo servo 0 v = v(xdut.vbcm) + {servo_gain}*((v(outp) + v(outn))/2 - v(xdut.vocm))
 rservo servo cmc_level 1
 cservo cmc_level 0 1
 rref_cmc xdut.cmc cmc_level {ref_r} noisy=0
@@ -62,6 +60,8 @@ bgate_n gate_n 0 v = v(xdut.xsampler.xswitchn.gate) + v(xdut.xsampler.xswitchn_g
 .control
 let pm_dm = 0
 let pm_cm = 1000
+let best_cm = 1000
+let best_gain = 10
 let level_xp = 0
 let level_xn = 0
 let level_gate_p = 0
@@ -83,9 +83,27 @@ let level_gate_n = settled_gate_n
 alterparam ref_xp=$&settled_xp
 alterparam ref_xn=$&settled_xn
 alterparam ref_r=1meg
-reset
 
-* operating point of the analysis against vocm
+* Find the operating point of the analysis. Where Newton's method fails, ngspice falls back
+* to a transient in which the 1 F servo filter cannot charge, and the outputs land at a rail.
+* Which servo gain converges moves with the corner (10 and 30 at slow_cold, not 100 on the
+* extracted core), so the gains are tried in turn until the common mode lands within 1 mV,
+* and the best one is kept for the analysis.
+foreach gain 10 30 100 3
+  if best_cm > 1
+    alterparam servo_gain=$gain
+    reset
+    op
+    let op_cm = 1000*abs((v(outp) + v(outn))/2 - v(xdut.vocm))
+    echo "servo gain $gain: operating point common mode off by $&op_cm mV"
+    if op_cm < best_cm
+      let best_cm = op_cm
+      let best_gain = $gain
+    end
+  end
+end
+alterparam servo_gain=$&best_gain
+reset
 op
 let op_cm = 1000*abs((v(outp) + v(outn))/2 - v(xdut.vocm))
 echo "op_cm_mv = $&op_cm"

@@ -58,7 +58,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The noise bench lost its S1 gate references on the extracted core** (noise at typ, 70 C). The extracted netlist names the gate xswitchp_gate where the schematic has xswitchp.gate, so the references went to a new, unconnected node, and the operating-point check compared that node with itself (0.03 mV). Both names now take a reference, and the gate is sensed as their sum less the reference level, which reads right in either netlist. The check then reads 9.4 mV.
 
 - **The SFDR run took 11.5 minutes at a 10 ps step limit** (sfdr at typ, schematic, with other runs sharing the machine), and a coarser limit alone moved the SFDR. With the truncation-error tolerance trtol tightened from 7 to 1, the step follows the waveform: 87.28, 87.06 and 86.89 dBc at 80, 40 and 10 ps, against 86.21 dBc at 10 ps with the default tolerance. The bench now runs trtol=1 with a 40 ps limit, in about 5 minutes.
-- **The loop bench's operating point had no DC solution on the extracted core at slow_cold.** Gmin and source stepping failed, and ngspice's transient fallback left the output common mode 510 mV off, because the servo's 1 F filter cannot settle in that transient. The servo gain was 100. At 10 the operating point converges at every corner and holds the common mode within 0.4 mV. Only the first operating point, from which the settling transient starts, still falls back at slow_cold, and the analysis does not use it.
+- **The loop bench's operating point had no DC solution at slow_cold** (loop, extracted core). Gmin and source stepping failed, and ngspice's transient fallback left the output common mode 510 mV off, because the servo's 1 F filter cannot settle in that transient. Which servo gain converges moved with the circuit: 100 failed on the extracted core, 10 failed after the bias change, and 30 converged. The bench now tries the gains 10, 30, 100 and 3 in turn until the common mode of the operating point lands within 1 mV, and keeps the best for the analysis. Typ, slow and fast converge at 10, and slow_cold at 30. Only the first operating point, from which the settling transient starts, still falls back at slow_cold, and the analysis does not use it.
 - **Only the output common mode of the loop bench's operating point was checked.** The bench now also prints the x nodes and the S1 gates against the settled transient (op_x_mv and op_gate_mv, at most 0.09 mV and 0.00001 mV over the four corners), and rows hold them.
 - **track_bw took 3 minutes a corner** for 200 ns at a 4 ps limit, with three clock cycles before track. Like core_bw, it now tracks after one hold phase and runs an 8 ps limit over 80.5 ns, in 45 s. The bandwidth moved from 1492.3 to 1480.6 MHz at typ.
 - **The start-up record ran to 1500 ns,** although the start-up limit is 1000 ns. The record now ends at 1150 ns, one sample past the limit from either start, so a start-up over the limit still leaves no figure. The slow corner reads 497 ns as before.
