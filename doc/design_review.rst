@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, and the plan was fixed where a case failed. A
-second reading of the plan added cases 13 to 15. Each row below names the test or run that
+second reading of the plan added cases 13 to 15, a reading of the first cut added cases 16
+to 22, and case 23 came with the drawn core. Each row below names the test or run that
 covers the case in this repository, or says that it is still open and where it will be
 covered. Benches are in ``benches/`` and rows in ``signoff/snotrack.toml`` and its locked
 limits.
@@ -60,12 +61,13 @@ limits.
    * - 6
      - Sign-off runs over its time if an SFDR run takes 10 minutes.
      - serious
-     - The SFDR bench uses a 10 ps step limit, where halving it moves the SFDR by 0.1 dB.
-       A run takes about 6.7 minutes on one thread, over the 5-minute aim, and the whole
-       sign-off 21 minutes on 8 cores.
-     - ``make step-check`` runs sfdr at typical with 10 ps and 5 ps. The run times and the
-       SFDR differences are recorded in the design notes, under Benches. The missed aim is
-       listed in signoff/pending (sfdr_run_time).
+     - The SFDR bench runs a truncation-error tolerance of trtol=1 with a 40 ps step limit.
+       Halving the limit moved the SFDR by 0.4 dB at slow_cold on the extracted core (89.90
+       against 89.52 dBc), and 80, 40 and 10 ps gave 87.28, 87.06 and 86.89 dBc at typ on
+       the schematic.
+     - ``make step-check`` runs sfdr at typical with 40 ps and 20 ps. The run times and the
+       SFDR differences are recorded in the design notes, under Benches, and the sign-off
+       cost in the README.
    * - 7
      - Track distortion at slow_cold with k = 0.9 and 250 ohm leaves SFDR near 61 to 65
        dBc.
@@ -134,6 +136,37 @@ limits.
        70 C (lower fold nodes, higher vbpc, wider NMOS cascodes).
      - ``sfdr`` prints sampled_hd3_dbc beside hd3_dbc at every corner. The crossings run
        covers fast_hot_low, slow with bcs passives and fast with wcs passives.
+   * - 17
+     - Aperture-delay sigma between two instances is 1.43 ps over 10 samples against the
+       1 ps stretch row, and a second matched channel will follow.
+     - serious
+     - APERTURE_FIX
+     - ``aperture`` over 10 fixed-seed mismatch samples at typ (stretch row aperture).
+   * - 18
+     - The drawn core adds capacitance on x, which lowers β and raises the sampled noise,
+       and the noise had 13% margin on the schematic.
+     - minor
+     - The x tracks of the drawn core are short TopMetal1 plates at the centre line (4.7 fF
+       per side), so β stays near 0.83.
+     - Row noise runs on the extracted core at typ and slow, 70 C: NOISE_FIGURES.
+   * - 19
+     - The loop bench's operating point came from ngspice's transient fallback, and only its
+       output common mode was checked.
+     - minor
+     - The DC-only servo on cmc is tried at gains of 10, 30, 100 and 3 until the operating
+       point converges with the output common mode within 1 mV. The analysis runs on a
+       true DC solution at every corner (gain 10, and 30 at slow_cold).
+     - Rows loop_operating_point_cm, loop_operating_point_x and loop_operating_point_gate
+       hold the output common mode, the x nodes and the S1 gates of the operating point
+       against the settled transient.
+   * - 20
+     - The whole sign-off took 234 CPU-minutes, nine sfdr runs of 12.5 minutes among them,
+       and a machine with two cores would pass CI's time.
+     - serious
+     - sfdr runs with trtol=1 and a 40 ps step limit, track_bw after one hold phase with an
+       8 ps limit, aperture with one warm-up cycle and a 40 ps limit, and the start-up record
+       ends one sample past the 1000 ns limit.
+     - COST_FIGURES
    * - 21
      - With en in the low half of the clock the first hold starts 30 to 45 ns after en,
        before the bias lines settle, and x dips below ground (1.49 to 1.68 V at fast).
@@ -149,3 +182,14 @@ limits.
      - The start resistor of the bootstrap is three times longer, so less current flows
        through the follow device in track.
      - Row stress_hot runs ``vstress`` at fast and 70 C.
+   * - 23
+     - A drawn core whose two sides differ adds HD2 and feedthrough that no schematic run
+       shows.
+     - serious
+     - The halves mirror each other about the centre line, with equal wiring from each S1
+       to its Cs and from each replica to the opposite input. A vss track separates the a
+       tracks from the input tracks, after the first layout read -78.5 dB of feedthrough.
+       The couplings from a to the inputs match within 0.01 fF, and the input tracks differ
+       by 1.3 fF.
+     - Rows sfdr (hd2_dbc printed) and feedthrough on the extracted core at every corner,
+       sfdr_mismatch over 5 samples.
