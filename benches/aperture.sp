@@ -1,18 +1,24 @@
 * Aperture skew between two instances
 .include ../circuits/snotrack.spice
 .option method=gear reltol=1e-4
+.param step=40p
+.param warmup=1
+.csparam limit={step}
+.csparam warmup={warmup}
 
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
 
 * one clock for both instances
-vclock clocksource 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
+* The clock starts low, so the operating point is the hold state with the enable latch
+* open and every bootstrap capacitor charged, and one warm-up cycle is enough.
+vclock clocksource 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 rclock clocksource clk 50
 
 * 150 MHz, 7.5 periods a clock cycle, so the samples alternate between rising and
-* falling zero crossings near the sampling instant
-vtone_p sourcep 0 sin({vdd/2} 0.2 150meg 0 0 {-360*150e6*25.2e-9})
-vtone_n sourcen 0 sin({vdd/2} -0.2 150meg 0 0 {-360*150e6*25.2e-9})
+* falling zero crossings near the sampling instant, the first one rising
+vtone_p sourcep 0 sin({vdd/2} 0.2 150meg 0 0 {-360*150e6*(25.2e-9 + warmup*50e-9)})
+vtone_n sourcen 0 sin({vdd/2} -0.2 150meg 0 0 {-360*150e6*(25.2e-9 + warmup*50e-9)})
 
 * first instance
 rsource_1p sourcep inp1 50
@@ -35,11 +41,17 @@ xdut2 inp2 inn2 outp2 outn2 clk en ibias2 vdd 0 snotrack
 
 .control
 save v(outp1) v(outn1) v(outp2) v(outn2) v(xdut1.xcore.vocm)
-tran 20p 500n 0 20p
+
+* run to the last of six held samples
+* The skew is a difference between two instances on one time grid, so the step limit
+* moves it by under 0.01 ps between 20 ps and 40 ps, and 40 ps halves the run time.
+let first = 25.05e-9 + warmup*50e-9 + 22e-9
+let stop = first + 5*50e-9 + 1e-9
+echo "step limit $&limit s, warm-up $&warmup cycles, stop $&stop s"
+tran $&limit $&stop 0 $&limit
 let difference = v(outp1) - v(outn1) - v(outp2) + v(outn2)
 
 * common mode of the first instance at the first measured sample
-let first = 25.05e-9 + 4*50e-9 + 22e-9
 meas tran out_p find v(outp1) at=$&first
 meas tran out_n find v(outn1) at=$&first
 meas tran vocm_first find v(xdut1.xcore.vocm) at=$&first
@@ -54,6 +66,7 @@ let on_rising = 1
 while index < 6
   let instant = first + index*50e-9
   meas tran held find difference at=$&instant
+  echo "sample $&index at $&instant s, difference $&held V"
   if on_rising = 1
     let rising = rising + held/3
   else

@@ -43,3 +43,4 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The DC operating point of the noise bench had S1 nearly off in track.** The enable latch of the clock generator holds either state while clk is high, and the operating point settled it disabled, so the phases sat in hold. The bench pulls that latch node up through a noiseless 1 kohm, as en does.
 - **Operating points with 1 Tohm references were off by tens of millivolts to volts,** and at slow_cold even 1 Gohm left the common mode 83 mV off, because the gate leakage of the OTA inputs and the off-state leakage of the switches (some nanoamperes) flow through them. In the analysis the x nodes take 1 Mohm to their settled levels and cmc 1 Mohm to a DC-only servo that holds the output common mode at vocm, which leaves the loops above 250 kHz untouched. The references are 1 Gohm while the transient settles, the S1 gates take 10 Mohm, and β is measured at 10 MHz, where the references do not load x.
 - **The SFDR moved 1.9 dB when the step limit was halved from 20 ps** (sfdr at typ: 84.8 dBc at 20 ps in 278 s, 83.0 dBc at 10 ps in 402 s, 82.9 dBc at 5 ps in 649 s, one thread each). The bench uses 10 ps, where halving moves the SFDR by 0.1 dB. The run then takes about 6.7 minutes, over the 5-minute aim.
+- **The aperture bench took 4.8 CPU-minutes a mismatch sample** (500 ns of two instances at a 20 ps step, four warm-up cycles). Its clock now starts low, so the operating point is the hold state with the enable latch open and every bootstrap capacitor charged, and one warm-up cycle replaces four. The step limit is 40 ps, because the skew is a difference between two instances on one time grid. The six held samples are unchanged. Seeds 1, 2 and 3 at typ read -2.362, -1.832 and -0.199 ps before and -2.364, -1.840 and -0.186 ps after, and a sample costs about 2 CPU-minutes.
