@@ -9,9 +9,11 @@
 * past a rail through the gate-drain and channel capacitance it sees.
 
 * clock input
-* strong pull-up, the falling clk edge starts the sampling path
+* The falling clk edge starts the sampling path through this pull-up. At 0.13 um a PMOS
+* loses 2.5% of its current per 2 nm of gate length, which the kit draws per device
+* whatever its width, and that alone gave 0.7 ps of clkb spread. At 0.26 um it is 0.7%.
 xi0n clkb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xi0p clkb clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xi0p clkb clk vdd vdd sg13_lv_pmos w=20u l=0.26u ng=4
 * drives the latch and the hold request only
 xi1n clkbuf clkb vss vss sg13_lv_nmos w=1u l=0.13u
 xi1p clkbuf clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -71,14 +73,15 @@ xctrackblock trackblock vss cap_cmim w=4u l=4u
 
 * phi1e driver
 * The sampling edge is two gates from the pin. clkb pulls phi1e low through a
-* single NMOS sized for a 25 ps edge into the S2 gates.
-xn0n1 phi1e clkb vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+* single NMOS, wide for its threshold matching and a 22 ps edge (80 to 20%) at typ.
+xn0n1 phi1e clkb vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 * holds phi1e low in hold and pulls it down when en falls
 xn0n2 phi1e trackblock vss vss sg13_lv_nmos w=3u l=0.13u
 * Series pull-up with trackblock next to vdd, so that n0a stays at vdd on the
 * falling clk edge and phi1e does not kick trackblock.
 xn0p1 n0a trackblock vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xn0p2 phi1e clkb n0a vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* long, so that it fights the sampling edge less and matches better
+xn0p2 phi1e clkb n0a vdd sg13_lv_pmos w=6u l=0.26u ng=2
 * clamps n0a to ground while trackblock is high
 xn0n3 n0a trackblock vss vss sg13_lv_nmos w=2u l=0.13u
 xcn0a n0a vss cap_cmim w=5u l=5u
