@@ -62,3 +62,4 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Only the output common mode of the loop bench's operating point was checked.** The bench now also prints the x nodes and the S1 gates against the settled transient (op_x_mv and op_gate_mv, at most 0.09 mV and 0.00001 mV over the four corners), and rows hold them.
 - **track_bw took 3 minutes a corner** for 200 ns at a 4 ps limit, with three clock cycles before track. Like core_bw, it now tracks after one hold phase and runs an 8 ps limit over 80.5 ns, in 45 s. The bandwidth moved from 1492.3 to 1480.6 MHz at typ.
 - **The start-up record ran to 1500 ns,** although the start-up limit is 1000 ns. The record now ends at 1150 ns, one sample past the limit from either start, so a start-up over the limit still leaves no figure. The slow corner reads 497 ns as before.
+- **The aperture bench took 4.8 CPU-minutes a mismatch sample** (500 ns of two instances at a 20 ps step, four warm-up cycles). Its clock now starts low, so the operating point is the hold state with the enable latch open and every bootstrap capacitor charged, and one warm-up cycle replaces four. The step limit is 40 ps, because the skew is a difference between two instances on one time grid. The six held samples are unchanged. Seeds 1, 2 and 3 at typ read -2.362, -1.832 and -0.199 ps before and -2.364, -1.840 and -0.186 ps after, and a sample costs about 2 CPU-minutes.
