@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""CPU time of a sign-off run"""
+
+import argparse
+import collections
+import os
+import sys
+
+
+def run_seconds(folder):
+    """Wall time of one single-threaded ngspice run, from its command file to its last log line."""
+    start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
+    end = os.path.getmtime(os.path.join(folder, "run.log"))
+    return max(0.0, end - start)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+", help="run folders such as build/signoff/snotrack")
+    arguments = parser.parse_args()
+
+    # sum every simulation under each folder, by bench
+    per_bench = collections.defaultdict(lambda: [0, 0.0])
+    for top in arguments.folders:
+        if not os.path.isdir(top):
+            print(f"no run folder {top}", file=sys.stderr)
+            return 1
+        for root, _, files in os.walk(top):
+            if "run.log" in files and "run.log.cmd" in files:
+                parts = os.path.relpath(root, top).split(os.sep)
+                bench = parts[parts.index("spec") + 1] if "spec" in parts else parts[0]
+                kind = "fault " if "fault" in root else ""
+                entry = per_bench[f"{os.path.basename(top)} {kind}{bench}"]
+                entry[0] += 1
+                entry[1] += run_seconds(root)
+    if not per_bench:
+        print("no simulation runs found", file=sys.stderr)
+        return 1
+
+    total = 0.0
+    print(f"{'bench':40} {'runs':>5} {'CPU-minutes':>12}")
+    for name, (count, seconds) in sorted(per_bench.items(), key=lambda item: -item[1][1]):
+        print(f"{name:40} {count:5d} {seconds / 60:12.1f}")
+        total += seconds
+    print(f"{'all simulations':40} {'':5} {total / 60:12.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
