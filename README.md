@@ -33,11 +33,11 @@ All figures come from one `signoff run signoff/snotrack.toml` of this revision, 
 | common-mode phase margin, worse load (at least 45 deg) | loop | 91.0 | 91.4 | 90.7 | 90.8 |
 | start-up, worse of power-up and enable (at most 1000 ns) | startup | 397 | 497 | 447 | 347 |
 | output common mode at the first sample, worst bench (at most 10 mV) | all | 0.7 | 4.0 | 3.1 | 2.0 |
-| the same over 15 mismatch samples (at most 10 mV) | sfdr, aperture | 8.6 | | | |
-| aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 1.43 (missed) | | | |
+| the same over 15 mismatch samples (at most 10 mV) | sfdr, aperture | 10.3 (missed, aperture sample 7) | | | |
+| aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 0.90 | | | |
 | power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 22.0 uA |
 
-The SFDR is limited by the third harmonic at every corner (-65.8 dBc at slow). The noise splits into 140 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ (β = 0.83). The model, the sequencer and the drawn core are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 18 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ.
+The SFDR is limited by the third harmonic at every corner (-65.8 dBc at slow). The noise splits into 140 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ (β = 0.83). The model, the sequencer and the drawn core are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 18 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ. The two mismatch rows of the aperture bench come from a later `signoff sim` run, after the sampling-edge clock path was resized. In the same revision func at typ and slow, settle at slow and noise at typ and 70 C read 0.44 and 0.56 %FS, 13.8 ns and 174.2 uVrms. One aperture sample takes about 2 CPU-minutes.
 
 ## Getting started
 

@@ -19,6 +19,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **phi1b was 28 to 64 ps late** against phi1 with its real load. Its pass gate and driver were enlarged, and phi1b now leads by 15 to 24 ps.
 - **Only 81 ps of dead time into hold at fast**, because phi2 was gated straight from phi1b. phi2 now waits on an inverter that senses phi1 itself (202 ps at fast).
 - **Clock-generator nodes swung up to 0.39 V past the rails at fast** (vstress, 1.64 V across xe3n2). Floating stack midpoints were kicked when a gate next to them switched, and long-channel delay inverters could not hold their outputs against the devices they drive (phi1off reached 1.60 V, trackblock −0.28 V). In every stack the slow input now sits next to the rail and the clocked input next to the output, the enable latch is cleared by en directly so that the three-high stacks became two-high, stack midpoints are precharged while disabled, the delays use short-channel inverters with MIM loads, and small MIM loads (13 to 54 fF) hold the remaining weak nodes. The worst clock-generator device is now 1.35 V.
+- **Aperture-delay sigma was 1.43 ps between two instances** (aperture, 10 mismatch samples at typ). Twelve mismatched copies of the clock generator spread the phi1e edge by 0.94 ps, and 0.7 ps of that was on clkb, from the 6/0.13 um clk input pull-up alone. The kit draws gate length per device with a 2 nm sigma whatever the width, and a 0.13 um PMOS loses 2.5% of its current for it. The pull-up is now 20/0.26 um, the phi1e pull-down 16 um wide and the series phi1e pull-up 0.26 um long, which halves the phi1e spread, and the sigma is 0.90 ps. A longer pull-up (24/0.5 um) was slower and no better. Of the rest, S1 moves the skew by 0.27 ps for 3.4 mV of threshold and by 0.36 ps for 2 nm of length (both sides of one instance), and the xp-xn device of S2 by 0.15 ps for 2.55 mV. Longer vcmi devices of S2 and a smaller phi1e MIM load did not move the worst sample.
 
 ## Hold stage and bias
 
@@ -43,4 +44,5 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The DC operating point of the noise bench had S1 nearly off in track.** The enable latch of the clock generator holds either state while clk is high, and the operating point settled it disabled, so the phases sat in hold. The bench pulls that latch node up through a noiseless 1 kohm, as en does.
 - **Operating points with 1 Tohm references were off by tens of millivolts to volts,** and at slow_cold even 1 Gohm left the common mode 83 mV off, because the gate leakage of the OTA inputs and the off-state leakage of the switches (some nanoamperes) flow through them. In the analysis the x nodes take 1 Mohm to their settled levels and cmc 1 Mohm to a DC-only servo that holds the output common mode at vocm, which leaves the loops above 250 kHz untouched. The references are 1 Gohm while the transient settles, the S1 gates take 10 Mohm, and β is measured at 10 MHz, where the references do not load x.
 - **The SFDR moved 1.9 dB when the step limit was halved from 20 ps** (sfdr at typ: 84.8 dBc at 20 ps in 278 s, 83.0 dBc at 10 ps in 402 s, 82.9 dBc at 5 ps in 649 s, one thread each). The bench uses 10 ps, where halving moves the SFDR by 0.1 dB. The run then takes about 6.7 minutes, over the 5-minute aim.
-- **The aperture bench took 4.8 CPU-minutes a mismatch sample** (500 ns of two instances at a 20 ps step, four warm-up cycles). Its clock now starts low, so the operating point is the hold state with the enable latch open and every bootstrap capacitor charged, and one warm-up cycle replaces four. The step limit is 40 ps, because the skew is a difference between two instances on one time grid. The six held samples are unchanged. Seeds 1, 2 and 3 at typ read -2.362, -1.832 and -0.199 ps before and -2.364, -1.840 and -0.186 ps after, and a sample costs about 2 CPU-minutes.
+- **The aperture bench took 4.8 CPU-minutes a mismatch sample** (500 ns of two instances at a 20 ps step, four warm-up cycles). Its clock now starts low, so the operating point is the hold state with the enable latch open and every bootstrap capacitor charged, and one warm-up cycle replaces four. The step limit is 40 ps, because the skew is a difference between two instances on one time grid. The six held samples are unchanged. Seeds 1, 2, 3 and 7 at typ read -2.362, -1.832, -0.199 and -0.515 ps before and -2.364, -1.840, -0.186 and -0.515 ps after. A sample costs 1.6 to 2.5 CPU-minutes with the load of the machine, against 4.8 before (seed 7 took 321 s before and 141 s after, run side by side).
+- **The output common mode of aperture sample 7 is not settled at the first measured sample** (typ). Started in hold, it reads 10.3 mV there and 13.3 mV at the sixth sample. The earlier bench, started with clk high, read 8.6 mV after four warm-up cycles and 10.7 mV at its sixth sample. The row common_mode_aperture therefore misses and stands in the pending list. The drift comes from the hold stage under mismatch and is still open.
