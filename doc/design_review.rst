@@ -140,8 +140,12 @@ limits.
      - Aperture-delay sigma between two instances is 1.43 ps over 10 samples against the
        1 ps stretch row, and a second matched channel will follow.
      - serious
-     - APERTURE_FIX
-     - ``aperture`` over 10 fixed-seed mismatch samples at typ (stretch row aperture).
+     - The clk input pull-up is 20/0.26 um, the phi1e pull-down 16 um wide and the series
+       phi1e pull-up 0.26 um long, because at 0.13 um the gate-length spread of one PMOS gave
+       0.7 ps of clkb spread alone. S1 and S2 are unchanged.
+     - Stretch row aperture over 10 fixed-seed mismatch samples at typ. The bench starts in
+       hold with one warm-up cycle and a 40 ps step, and reads the same skew as before
+       within 0.013 ps on four seeds.
    * - 18
      - The drawn core adds capacitance on x, which lowers β and raises the sampled noise,
        and the noise had 13% margin on the schematic.

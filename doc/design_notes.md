@@ -20,6 +20,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **phi1b was 28 to 64 ps late** against phi1 with its real load. Its pass gate and driver were enlarged, and phi1b now leads by 15 to 24 ps.
 - **Only 81 ps of dead time into hold at fast**, because phi2 was gated straight from phi1b. phi2 now waits on an inverter that senses phi1 itself (202 ps at fast).
 - **Clock-generator nodes swung up to 0.39 V past the rails at fast** (vstress, 1.64 V across xe3n2). Floating stack midpoints were kicked when a gate next to them switched, and long-channel delay inverters could not hold their outputs against the devices they drive (phi1off reached 1.60 V, trackblock −0.28 V). In every stack the slow input now sits next to the rail and the clocked input next to the output, the enable latch is cleared by en directly so that the three-high stacks became two-high, stack midpoints are precharged while disabled, the delays use short-channel inverters with MIM loads, and small MIM loads (13 to 54 fF) hold the remaining weak nodes. The worst clock-generator device is now 1.35 V.
+- **Aperture-delay sigma was 1.43 ps between two instances** (aperture, 10 mismatch samples at typ). Twelve mismatched copies of the clock generator spread the phi1e edge by 0.94 ps, and 0.7 ps of that was on clkb, from the 6/0.13 um clk input pull-up alone. The kit draws gate length per device with a 2 nm sigma whatever the width, and a 0.13 um PMOS loses 2.5% of its current for it. The pull-up is now 20/0.26 um, the phi1e pull-down 16 um wide and the series phi1e pull-up 0.26 um long, which halves the phi1e spread, and the sigma is 0.90 ps. A longer pull-up (24/0.5 um) was slower and no better. Of the rest, S1 moves the skew by 0.27 ps for 3.4 mV of threshold and by 0.36 ps for 2 nm of length (both sides of one instance), and the xp-xn device of S2 by 0.15 ps for 2.55 mV. Longer vcmi devices of S2 and a smaller phi1e MIM load did not move the worst sample.
 
 ## Hold stage and bias
 
@@ -62,4 +63,5 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Only the output common mode of the loop bench's operating point was checked.** The bench now also prints the x nodes and the S1 gates against the settled transient (op_x_mv and op_gate_mv, at most 0.09 mV and 0.00001 mV over the four corners), and rows hold them.
 - **track_bw took 3 minutes a corner** for 200 ns at a 4 ps limit, with three clock cycles before track. Like core_bw, it now tracks after one hold phase and runs an 8 ps limit over 80.5 ns, in 45 s. The bandwidth moved from 1492.3 to 1480.6 MHz at typ.
 - **The start-up record ran to 1500 ns,** although the start-up limit is 1000 ns. The record now ends at 1150 ns, one sample past the limit from either start, so a start-up over the limit still leaves no figure. The slow corner reads 497 ns as before.
-- **The aperture bench took 4.8 CPU-minutes a mismatch sample** (500 ns of two instances at a 20 ps step, four warm-up cycles). Its clock now starts low, so the operating point is the hold state with the enable latch open and every bootstrap capacitor charged, and one warm-up cycle replaces four. The step limit is 40 ps, because the skew is a difference between two instances on one time grid. The six held samples are unchanged. Seeds 1, 2 and 3 at typ read -2.362, -1.832 and -0.199 ps before and -2.364, -1.840 and -0.186 ps after, and a sample costs about 2 CPU-minutes.
+- **The aperture bench took 4.8 CPU-minutes a mismatch sample** (500 ns of two instances at a 20 ps step, four warm-up cycles). Its clock now starts low, so the operating point is the hold state with the enable latch open and every bootstrap capacitor charged, and one warm-up cycle replaces four. The step limit is 40 ps, because the skew is a difference between two instances on one time grid. The six held samples are unchanged. Seeds 1, 2, 3 and 7 at typ read -2.362, -1.832, -0.199 and -0.515 ps before and -2.364, -1.840, -0.186 and -0.515 ps after. A sample costs 1.6 to 2.5 CPU-minutes with the load of the machine, against 4.8 before (seed 7 took 321 s before and 141 s after, run side by side).
+- **The output common mode of aperture sample 7 is not settled at the first measured sample** (typ). Started in hold, it reads 10.3 mV there and 13.3 mV at the sixth sample. The earlier bench, started with clk high, read 8.6 mV after four warm-up cycles and 10.7 mV at its sixth sample. The row common_mode_aperture therefore misses and stands in the pending list. The drift comes from the hold stage under mismatch and is still open.
