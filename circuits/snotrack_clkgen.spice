@@ -11,9 +11,11 @@
 * clock input
 * The falling clk edge starts the sampling path through this pull-up. At 0.13 um a PMOS
 * loses 2.5% of its current per 2 nm of gate length, which the kit draws per device
-* whatever its width, and that alone gave 0.7 ps of clkb spread. At 0.26 um it is 0.7%.
+* whatever its width, and that alone gave 0.7 ps of clkb spread. At 0.18 um it is 1.2%.
+* A longer gate matches no better, because clkb slows, and its channel lifts clkb above
+* vdd on the rising clk edge (1.42 V at fast with 0.26 um).
 xi0n clkb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xi0p clkb clk vdd vdd sg13_lv_pmos w=20u l=0.26u ng=4
+xi0p clkb clk vdd vdd sg13_lv_pmos w=20u l=0.18u ng=4
 * drives the latch and the hold request only
 xi1n clkbuf clkb vss vss sg13_lv_nmos w=1u l=0.13u
 xi1p clkbuf clkb vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -128,7 +128,7 @@ limits.
      - The aperture-delay sigma between two instances was 1.43 ps over 10 mismatch samples
        against the 1 ps stretch row, with a second matched channel to follow.
      - serious
-     - The clk input pull-up is 20/0.26 um, the phi1e pull-down 16 um wide and the series
+     - The clk input pull-up is 20/0.18 um, the phi1e pull-down 16 um wide and the series
        phi1e pull-up 0.26 um long. S1 and S2 are unchanged.
-     - Stretch row aperture (0.90 ps). The bench starts in hold with one warm-up cycle and a
+     - Stretch row aperture (0.87 ps). The bench starts in hold with one warm-up cycle and a
        40 ps step, and reads the same skew as before within 0.013 ps on four seeds.

@@ -26,7 +26,7 @@ All figures come from one `signoff run signoff/snotrack.toml` of this revision, 
 | track bandwidth (at least 500 MHz) | track_bw | 1563 | 1118 | 1173 | 1985 |
 | hold settling to 0.1% (at most 22 ns) | settle | 10.9 | 13.8 | 12.7 | 8.9 |
 | hold feedthrough at 140 MHz (at most -55 dB) | feedthrough | -103.5 | -107.3 | -104.6 | -103.6 |
-| device stress (at most 1.42 V, fast) | vstress | | | | 1.366 |
+| device stress (at most 1.42 V, fast) | vstress | | | | 1.377 |
 | input-referred noise at 70 C (at most 200 uVrms) | noise | 174.2 | 171.3 | | |
 | supply power (at most 3.5 mW, typ) | power | 1.31 | | | |
 | differential phase margin (at least 60 deg) | loop | 85.9 | 85.2 | 83.5 | 85.8 |
@@ -34,10 +34,10 @@ All figures come from one `signoff run signoff/snotrack.toml` of this revision, 
 | start-up, worse of power-up and enable (at most 1000 ns) | startup | 397 | 497 | 447 | 347 |
 | output common mode at the first sample, worst bench (at most 10 mV) | all | 0.7 | 4.0 | 3.1 | 2.0 |
 | the same over 15 mismatch samples (at most 10 mV) | sfdr, aperture | 10.3 (missed, aperture sample 7) | | | |
-| aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 0.90 | | | |
+| aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 0.87 | | | |
 | power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 22.0 uA |
 
-The SFDR is limited by the third harmonic at every corner (-65.8 dBc at slow). The noise splits into 140 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ (β = 0.83). The model, the sequencer and the drawn core are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 18 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ. The two mismatch rows of the aperture bench come from a later `signoff sim` run, after the sampling-edge clock path was resized. In the same revision func at typ and slow, settle at slow and noise at typ and 70 C read 0.44 and 0.56 %FS, 13.8 ns and 174.2 uVrms. One aperture sample takes about 2 CPU-minutes.
+The SFDR is limited by the third harmonic at every corner (-65.8 dBc at slow). The noise splits into 140 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ (β = 0.83). The model, the sequencer and the drawn core are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 18 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ. The two mismatch rows of the aperture bench and the stress row come from later `signoff sim` runs, after the sampling-edge clock path was resized. In the same revision func at typ and slow and settle at slow read 0.44 and 0.56 %FS and 13.8 ns, Noise at typ and 70 C read 174.2 uVrms on the previous commit, whose clk pull-up was 0.26 um long. One aperture sample takes about 2 CPU-minutes.
 
 ## Getting started
 

@@ -19,7 +19,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **phi1b was 28 to 64 ps late** against phi1 with its real load. Its pass gate and driver were enlarged, and phi1b now leads by 15 to 24 ps.
 - **Only 81 ps of dead time into hold at fast**, because phi2 was gated straight from phi1b. phi2 now waits on an inverter that senses phi1 itself (202 ps at fast).
 - **Clock-generator nodes swung up to 0.39 V past the rails at fast** (vstress, 1.64 V across xe3n2). Floating stack midpoints were kicked when a gate next to them switched, and long-channel delay inverters could not hold their outputs against the devices they drive (phi1off reached 1.60 V, trackblock −0.28 V). In every stack the slow input now sits next to the rail and the clocked input next to the output, the enable latch is cleared by en directly so that the three-high stacks became two-high, stack midpoints are precharged while disabled, the delays use short-channel inverters with MIM loads, and small MIM loads (13 to 54 fF) hold the remaining weak nodes. The worst clock-generator device is now 1.35 V.
-- **Aperture-delay sigma was 1.43 ps between two instances** (aperture, 10 mismatch samples at typ). Twelve mismatched copies of the clock generator spread the phi1e edge by 0.94 ps, and 0.7 ps of that was on clkb, from the 6/0.13 um clk input pull-up alone. The kit draws gate length per device with a 2 nm sigma whatever the width, and a 0.13 um PMOS loses 2.5% of its current for it. The pull-up is now 20/0.26 um, the phi1e pull-down 16 um wide and the series phi1e pull-up 0.26 um long, which halves the phi1e spread, and the sigma is 0.90 ps. A longer pull-up (24/0.5 um) was slower and no better. Of the rest, S1 moves the skew by 0.27 ps for 3.4 mV of threshold and by 0.36 ps for 2 nm of length (both sides of one instance), and the xp-xn device of S2 by 0.15 ps for 2.55 mV. Longer vcmi devices of S2 and a smaller phi1e MIM load did not move the worst sample.
+- **Aperture-delay sigma was 1.43 ps between two instances** (aperture, 10 mismatch samples at typ). Twelve mismatched copies of the clock generator spread the phi1e edge by 0.94 ps, and 0.7 ps of that was on clkb, from the 6/0.13 um clk input pull-up alone. The kit draws gate length per device with a 2 nm sigma whatever the width, and a 0.13 um PMOS loses 2.5% of its current for it. The pull-up is now 20/0.18 um, the phi1e pull-down 16 um wide and the series phi1e pull-up 0.26 um long, which halves the phi1e spread, and the sigma is 0.87 ps. Longer pull-ups (20/0.26 and 24/0.5 um) gave a slower clkb and matched no better. Of the rest, S1 moves the skew by 0.27 ps for 3.4 mV of threshold and by 0.36 ps for 2 nm of length (both sides of one instance), and the xp-xn device of S2 by 0.15 ps for 2.55 mV. Longer vcmi devices of S2 and a smaller phi1e MIM load did not move the worst sample.
+- **clkb rose to 1.42 V on the rising clk edge at fast** (vstress) with a 20/0.26 um clk pull-up. The clk edge couples into clkb through the channel of the pull-up while it is still on, and that kick grows with the square of the gate length. At 0.18 um clkb peaks at 1.37 V. The worst device at fast is now 1.377 V (n0a and phi1e, kicked by the wider phi1e devices) against 1.366 V before.
 
 ## Hold stage and bias
 
