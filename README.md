@@ -37,7 +37,7 @@ All figures come from one `signoff run signoff/snotrack.toml` of this revision, 
 | aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 0.87 | | | |
 | power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 22.0 uA |
 
-The SFDR is limited by the third harmonic at every corner (-65.8 dBc at slow). The noise splits into 140 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ (β = 0.83). The model, the sequencer and the drawn core are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 18 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ. The two mismatch rows of the aperture bench and the stress row come from later `signoff sim` runs, after the sampling-edge clock path was resized. In the same revision func at typ and slow and settle at slow read 0.44 and 0.56 %FS and 13.8 ns, Noise at typ and 70 C read 174.2 uVrms on the previous commit, whose clk pull-up was 0.26 um long. One aperture sample takes about 2 CPU-minutes.
+The SFDR is limited by the third harmonic at every corner (-65.8 dBc at slow). The noise splits into 140 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ (β = 0.83). The model, the sequencer and the drawn core are not built yet, so their rows stand in `signoff/pending`, and the last run ended with SIGNOFF OPEN. The whole sign-off took 18 minutes on 8 cores, and one SFDR run takes about 6.7 minutes on one thread at typ. The two mismatch rows of the aperture bench and the stress row come from later `signoff sim` runs, after the sampling-edge clock path was resized. In the same revision func at typ and slow and settle at slow read 0.44 and 0.56 %FS and 13.8 ns. Noise at typ and 70 C read 174.2 uVrms on the previous commit, whose clk pull-up was 0.26 um long. One aperture sample takes about 2 CPU-minutes.
 
 ## Getting started
 
