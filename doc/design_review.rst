@@ -140,9 +140,10 @@ limits.
      - Aperture-delay sigma between two instances is 1.43 ps over 10 samples against the
        1 ps stretch row, and a second matched channel will follow.
      - serious
-     - The clk input pull-up is 20/0.26 um, the phi1e pull-down 16 um wide and the series
+     - The clk input pull-up is 20/0.18 um, the phi1e pull-down 16 um wide and the series
        phi1e pull-up 0.26 um long, because at 0.13 um the gate-length spread of one PMOS gave
-       0.7 ps of clkb spread alone. S1 and S2 are unchanged.
+       0.7 ps of clkb spread alone. A 0.26 um pull-up lifted clkb to 1.42 V at fast. S1 and
+       S2 are unchanged.
      - Stretch row aperture over 10 fixed-seed mismatch samples at typ. The bench starts in
        hold with one warm-up cycle and a 40 ps step, and reads the same skew as before
        within 0.013 ps on four seeds.
