@@ -153,7 +153,8 @@ limits.
      - minor
      - The x tracks of the drawn core are short TopMetal1 plates at the centre line (4.7 fF
        per side), so β stays near 0.83.
-     - Row noise runs on the extracted core at typ and slow, 70 C: NOISE_FIGURES.
+     - Row noise runs on the extracted core at typ and slow, 70 C: 173.6 and 170.9 uVrms in
+       the last sign-off run, 13% under the limit.
    * - 19
      - The loop bench's operating point came from ngspice's transient fallback, and only its
        output common mode was checked.
@@ -171,7 +172,8 @@ limits.
      - sfdr runs with trtol=1 and a 40 ps step limit, track_bw after one hold phase with an
        8 ps limit, aperture with one warm-up cycle and a 40 ps limit, and the start-up record
        ends one sample past the 1000 ns limit.
-     - COST_FIGURES
+     - The README states the CPU-minutes of the last sign-off run by bench (207.6 in all,
+       still over the 200 aimed at, listed in signoff/pending as signoff_cost).
    * - 21
      - With en in the low half of the clock the first hold starts 30 to 45 ns after en,
        before the bias lines settle, and x dips below ground (1.49 to 1.68 V at fast).

@@ -26,7 +26,7 @@ def main():
             print(f"no run folder {top}", file=sys.stderr)
             return 1
         for root, _, files in os.walk(top):
-            if "run.log" in files and "run.log.cmd" in files:
+            if "run.log" in files and "run.log.cmd" in files and "ngspice" in open(os.path.join(root, "run.log.cmd")).read():
                 parts = os.path.relpath(root, top).split(os.sep)
                 bench = parts[parts.index("spec") + 1] if "spec" in parts else parts[0]
                 kind = "fault " if "fault" in root else ""

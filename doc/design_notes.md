@@ -68,4 +68,4 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **track_bw took 3 minutes a corner** for 200 ns at a 4 ps limit, with three clock cycles before track. Like core_bw, it now tracks after one hold phase and runs an 8 ps limit over 80.5 ns, in 45 s. The bandwidth moved from 1492.3 to 1480.6 MHz at typ.
 - **The start-up record ran to 1500 ns,** although the start-up limit is 1000 ns. The record now ends at 1150 ns, one sample past the limit from either start, so a start-up over the limit still leaves no figure. The slow corner reads 497 ns as before.
 - **The aperture bench took 4.8 CPU-minutes a mismatch sample** (500 ns of two instances at a 20 ps step, four warm-up cycles). Its clock now starts low, so the operating point is the hold state with the enable latch open and every bootstrap capacitor charged, and one warm-up cycle replaces four. The step limit is 40 ps, because the skew is a difference between two instances on one time grid. The six held samples are unchanged. Seeds 1, 2, 3 and 7 at typ read -2.362, -1.832, -0.199 and -0.515 ps before and -2.364, -1.840, -0.186 and -0.515 ps after. A sample costs 1.6 to 2.5 CPU-minutes with the load of the machine, against 4.8 before (seed 7 took 321 s before and 141 s after, run side by side).
-- **The output common mode of aperture sample 7 is not settled at the first measured sample** (aperture at typ, schematic core). Started in hold, it reads 10.3 mV there and 13.3 mV at the sixth sample. The earlier bench, started with clk high, read 8.6 mV after four warm-up cycles and 10.7 mV at its sixth sample. The drift comes from the hold stage under mismatch. With the extracted core in the sign-off run, the ten samples stay within CM_AP_MAX mV, so the row common_mode_aperture holds, with little margin, and the drift is not mended.
+- **The output common mode of aperture sample 7 is not settled at the first measured sample** (aperture at typ, schematic core). Started in hold, it reads 10.3 mV there and 13.3 mV at the sixth sample. The earlier bench, started with clk high, read 8.6 mV after four warm-up cycles and 10.7 mV at its sixth sample. The drift comes from the hold stage under mismatch. With the extracted core in the sign-off run, the ten samples stay within 8.1 mV, so the row common_mode_aperture holds, with little margin, and the drift is not mended.
