@@ -46,25 +46,9 @@ The noise splits into about 140 uVrms sampled on the x nodes and 103 uVrms from 
 
 `signoff/sampler.toml` judges the drawn core alone on its extracted netlist: no DRC errors in the PDK's KLayout deck (density and antenna rules not run), an LVS match against both circuit files, a cell area of 6727 um², and the planted fault cs_small (one Cs drawn 20% small) caught by LVS. It ended with SIGNOFF PASS.
 
-CORE_| Row (limit) | Bench | typ | slow | slow_cold | fast |
+| Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| held-sample error (at most 1 %FS) | func | 0.39 | 0.49 | 0.40 | 0.33 |
-| SFDR at 141.875 MHz (at least 58 dBc, stretch 64) | sfdr | 88.1 | 77.4 | 91.9 | 89.3 |
-| SFDR over 5 mismatch samples (at least 58 dBc) | sfdr | 87.9 to 89.1 | | | |
-| track bandwidth (at least 500 MHz) | track_bw | 1483 | 947 | 894 | 1860 |
-| hold settling to 0.1% (at most 22 ns) | settle | 10.8 | 13.5 | 12.6 | 8.8 |
-| hold feedthrough at 140 MHz (at most -55 dB) | feedthrough | -93.9 | -99.6 | -95.3 | -93.1 |
-| device stress (at most 1.42 V, fast) | vstress | | | | 1.379 |
-| device stress at 70 C (project row, at most 1.42 V) | vstress | | | | 1.376 |
-| input-referred noise at 70 C (at most 200 uVrms) | noise | 173.6 | 170.9 | | |
-| supply power (at most 3.5 mW, typ) | power | 1.65 | | | |
-| differential phase margin (at least 60 deg) | loop | 85.1 | 84.4 | 82.5 | 85.1 |
-| common-mode phase margin, worse load (at least 45 deg) | loop | 86.5 | 87.3 | 86.4 | 85.8 |
-| start-up, worse of power-up and enable (at most 1000 ns) | startup | 397 | 447 | 447 | 347 |
-| output common mode at the first sample, worst bench (at most 10 mV) | all | 3.3 | 5.4 | 3.5 | 0.7 |
-| the same over 15 mismatch samples (at most 10 mV) | sfdr, aperture | 8.1 | | | |
-| aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 0.52 | | | |
-| power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 22.7 uA |
+| core track bandwidth (at least 500 MHz) | core_bw | 1485 | 1050 | 900 | 1864 |
 
 `signoff run signoff/snotrack.toml` ended with SIGNOFF OPEN. Both planted circuit faults (S4 on phi2, and the Cb bottom plate on vss in the schematic and the drawn core) are caught by function_typ. The model, the sequencer and the datasheet are not built yet, and their rows stand in `signoff/pending` with the crossing cases below.
 
