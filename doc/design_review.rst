@@ -96,8 +96,10 @@ limits.
      - The input common-mode tolerance of 0.1 V is never simulated.
      - minor
      - The crossings run covers vdd/2 ± 0.1 V at slow_cold and fast.
-     - ``vstress`` runs at vdd/2 + 0.1 V. The crossings run is still open
-       (signoff/pending, crossings).
+     - ``vstress`` runs at vdd/2 + 0.1 V. ``make crossings`` ran func, track_bw and sfdr at
+       both shifts (doc/crossings.md). At slow_cold and vdd/2 - 0.1 V the output common mode
+       is 10.4 mV off, and at vdd/2 + 0.1 V sfdr found no operating point. Both are open in
+       signoff/pending.
    * - 12
      - The settling budget used 0.6 ns to phi2 against 0.8 ns in the phase table.
      - minor
