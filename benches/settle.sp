@@ -19,7 +19,9 @@ binput_n sourcen 0 v = {vdd/2 + input_cm_shift} - v(level)/2
 
 .control
 save v(outp) v(outn) v(xdut.xcore.vocm)
-tran 20p 580n 0 20p
+* run with a 50 ps step limit: against 20 ps it gave 10.783 against 10.784 ns at typ,
+* in half the time
+tran 50p 580n 0 50p
 let differential = v(outp) - v(outn)
 
 let edge = 275.05e-9

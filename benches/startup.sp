@@ -27,7 +27,9 @@ let ready_found = 1
 foreach case 0 1
   alterparam disabled=$case
   reset
-  tran 50p 1150n 0 50p uic
+* run with a 200 ps step limit: against 50 ps it gave the same ready time at typ (347.05 ns)
+* and held samples within 0.1 mV, with 45% of the time points
+  tran 200p 1150n 0 200p uic
   let differential = v(outp) - v(outn)
   let start = 100.1e-9*$case
 

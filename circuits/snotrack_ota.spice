@@ -11,16 +11,18 @@ xinp foldn inp tail tail sg13_lv_pmos w=64u l=0.15u ng=16
 xinn foldp inn tail tail sg13_lv_pmos w=64u l=0.15u ng=16
 
 * Fold sinks
-* about 315 uA each at 0.2 V saturation voltage, so their gm stays near that of the pair
-xsinkn foldn vbn vss vss sg13_lv_nmos w=56u l=1u ng=14
-xsinkp foldp vbn vss vss sg13_lv_nmos w=56u l=1u ng=14
-* about 95 uA each steered by cmc, a quarter of the fold current
+* about 225 uA each at 0.2 V saturation voltage (ten of the bias block's 4 um fingers)
+xsinkn foldn vbn vss vss sg13_lv_nmos w=40u l=1u ng=10
+xsinkp foldp vbn vss vss sg13_lv_nmos w=40u l=1u ng=10
+* about 165 uA each steered by cmc, two fifths of the fold current
 * The output common mode sits at vocm when cmc equals vbcm, which the bias block makes on
 * a replica of these devices. A current imbalance at the fold moves it by that current over
-* the gm of these devices, so they are wide enough to keep mismatch under about 8 mV, and
-* their 4 um fingers centre it at typ.
-xcmn foldn cmc vss vss sg13_lv_nmos w=40u l=0.5u ng=10
-xcmp foldp cmc vss vss sg13_lv_nmos w=40u l=0.5u ng=10
+* the gm of these devices. The tail loses current as the held input common mode lifts x
+* (its drain nears saturation at slow), so these carry twice the share they first had:
+* the common-mode error over x from 0.1 to 0.32 V at slow_cold halves (12 to 6 mV).
+* 17 fingers of 4.12 um centre the error between slow_cold and fast.
+xcmn foldn cmc vss vss sg13_lv_nmos w=70u l=0.5u ng=17
+xcmp foldp cmc vss vss sg13_lv_nmos w=70u l=0.5u ng=17
 
 * NMOS cascodes
 * wide for a low saturation voltage, so the output reaches 0.34 V at 1.08 V and 70 C

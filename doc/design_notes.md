@@ -44,6 +44,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The OTA input pair saw 1.51 to 1.72 V when en rose in the low half of the clock** (vstress at fast, en at 282, 290 and 297 ns). The enable latch lets the first track start at the next rising clk edge, so the first hold came 30 to 45 ns after en. vbpc is parked at vdd while disabled and was pulled down by 10 uA into about 2 pF of cascode gates, and the vbp diode cannot conduct until its cascode gate has fallen, so the bias lines needed about 100 ns. The tail then sat at vdd while the x nodes went below ground. Every bias branch now runs at four times the bench current with the same densities, which costs about 0.25 mW, and the lines settle within about 35 ns. The worst device over four enable phases is 1.361 V at fast.
 - **SFDR was 65.8 dBc at slow, third-harmonic limited and flat with input frequency** (sfdr at slow). The charge frozen on the x nodes had an HD3 of -81.6 dBc, so the hold stage made the distortion. At 1.08 V and 70 C the OTA had a DC gain of 150 at the centre and only 68 at ±0.4 V of differential output, because the fold nodes sat at 0.26 V and the PMOS sources left their cascodes about 0.1 V at the ends of the 0.34 to 0.74 V swing. The fold nodes were lowered to about 0.23 V and vbpc raised by 80 mV through the bias diodes, and the NMOS cascodes were doubled to 256 um. A DC sweep of the hold stage now predicts -79 dBc of static HD3 at slow. The SFDR is 73.2 dBc at slow and 73.4 dBc at the fast-hot-low crossing (ff, 1.08 V, 70 C, bcs passives).
 - **The new bias levels moved the output common mode by about 3 mV at every corner** (func at typ, 2.8 mV off at the first measured sample against 0.1 mV before). In a DC sweep the OTA needed cmc 3.9 mV above vbcm at typ. A replica cascode at the density of the OTA cascodes made it worse (11.8 mV) and was not kept. The cmc-steered sinks now have 4 um fingers, equal to those of their replica, which leaves cmc within 0.5 mV of vbcm at typ and the first sample 1.4 mV off.
+- **The output common mode was 10.4 mV off at slow_cold with the input common mode at vdd/2 - 0.1 V** (make crossings: func 10.42 mV, sfdr 10.32 mV at the first measured sample, against 10 mV; +1.5 mV at vdd/2 + 0.1 V). In hold, x sits at vcmi plus the output common mode less the held input common mode, so a low input lifts x by 0.1 V, the OTA tail nears the edge of saturation at 1.08 V, and the fold nodes lose current. The output common mode moves by that current over the gm of the cmc-steered sinks. A DC sweep of the OTA against its input common mode (x from 0.1 to 0.32 V, slow_cold) read 0.3 to -11.5 mV of cmc against vbcm. The cmc-steered sinks now carry about two fifths of the fold current (17 fingers of 4.12 um, from 10 of 4 um) and the fold sinks ten fingers (from 14), which halves that slope and centres it between slow_cold and fast: 1.3 to -5.2 mV over the same sweep. func at slow_cold with vdd/2 - 0.1 V now reads 1.1 mV; noise at slow and 70 C moved from 170.9 to 171.4 uVrms. A row of the project's own (common_mode_input_low) keeps that case.
 
 ## Layout
 
@@ -69,3 +70,5 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The start-up record ran to 1500 ns,** although the start-up limit is 1000 ns. The record now ends at 1150 ns, one sample past the limit from either start, so a start-up over the limit still leaves no figure. The slow corner reads 497 ns as before.
 - **The aperture bench took 4.8 CPU-minutes a mismatch sample** (500 ns of two instances at a 20 ps step, four warm-up cycles). Its clock now starts low, so the operating point is the hold state with the enable latch open and every bootstrap capacitor charged, and one warm-up cycle replaces four. The step limit is 40 ps, because the skew is a difference between two instances on one time grid. The six held samples are unchanged. Seeds 1, 2, 3 and 7 at typ read -2.362, -1.832, -0.199 and -0.515 ps before and -2.364, -1.840, -0.186 and -0.515 ps after. A sample costs 1.6 to 2.5 CPU-minutes with the load of the machine, against 4.8 before (seed 7 took 321 s before and 141 s after, run side by side).
 - **The output common mode of aperture sample 7 is not settled at the first measured sample** (aperture at typ, schematic core). Started in hold, it reads 10.3 mV there and 13.3 mV at the sixth sample. The earlier bench, started with clk high, read 8.6 mV after four warm-up cycles and 10.7 mV at its sixth sample. The drift comes from the hold stage under mismatch. With the extracted core in the sign-off run, the ten samples stay within 8.1 mV, so the row common_mode_aperture holds, with little margin, and the drift is not mended.
+- **The sfdr bench found no operating point at slow_cold with the input common mode at vdd/2 + 0.1 V** (make crossings): gmin stepping, source stepping and the transient fallback all failed, with gmin, source-step and iteration counts raised too, and with the tone written as a B source as in func. The tone now starts at vdd/2 and the shift is added by a 20 ns ramp, so the operating point is the one solved at every corner, and the shift has settled 200 ns before the first sample. The case then reads 90.0 dBc and 4.3 mV of common-mode error, and a row of the project's own (sfdr_input_high) keeps it.
+- **Start-up, stress and settling ran at step limits finer than their figures need** (sign-off cost 207.6 CPU-minutes). Against the old limits at one corner each: startup at 200 ps gave the same ready time as at 50 ps (347.05 ns at typ) with 45% of the time points; vstress at 50 ps the same worst device and value as at 20 ps (1.3788 V at fast) in half the time; settle at 50 ps 10.783 ns against 10.784 ns at 20 ps (typ) in half the time.
