@@ -17,7 +17,9 @@ vtone_n sourcen 0 sin({vdd/2 + input_cm_shift} -0.2 140meg 0 0 0)
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.vocm)
-tran 20p 330n 0 20p
+* run with a 50 ps step limit: against 20 ps it gave -93.039 against -93.045 dB at fast,
+* in 55% of the time
+tran 50p 330n 0 50p
 
 * ten tone periods, starting 25 ns into the hold
 let start = 225.05e-9 + 25e-9

@@ -3,9 +3,12 @@
 .include fixture.inc
 * A tight truncation-error tolerance sets the step where the waveform needs it. With it, 80, 40
 * and 10 ps step limits gave SFDRs within 0.4 dB at typ, in half the run time of a 10 ps limit alone.
-.option method=gear reltol=1e-4 trtol=1
+* Run at an 80 ps limit with reltol=3e-4: against 40 ps and reltol=1e-4 the SFDR moved by at most
+* 0.3 dB at typ, slow and slow_cold (88.56/88.55, 77.95/78.13, 90.86/91.19 dBc), and 80 against
+* 40 ps alone by at most 0.22 dB, in 60% of the time.
+.option method=gear reltol=3e-4 trtol=1
 .ic v(xdut.xcore.cmc)=0.365 v(outp)={vdd/2} v(outn)={vdd/2}
-.param step=40p beta=0.83
+.param step=80p beta=0.83
 .csparam limit={step}
 .csparam feedback={beta}
 
