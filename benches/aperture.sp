@@ -1,7 +1,7 @@
 * Aperture skew between two instances
 .include ../circuits/snotrack.spice
 .option method=gear reltol=1e-4
-.param step=40p
+.param step=80p
 .param warmup=1
 .csparam limit={step}
 .csparam warmup={warmup}
@@ -44,7 +44,8 @@ save v(outp1) v(outn1) v(outp2) v(outn2) v(xdut1.xcore.vocm)
 
 * run to the last of six held samples
 * The skew is a difference between two instances on one time grid, so the step limit
-* moves it by under 0.01 ps between 20 ps and 40 ps, and 40 ps halves the run time.
+* moves it little: under 0.01 ps between 20 and 40 ps, and under 0.002 ps between 40 and
+* 80 ps on seeds 1 to 3 at typ, where 80 ps takes 70% of the time.
 let first = 25.05e-9 + warmup*50e-9 + 22e-9
 let stop = first + 5*50e-9 + 1e-9
 echo "step limit $&limit s, warm-up $&warmup cycles, stop $&stop s"
