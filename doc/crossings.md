@@ -26,81 +26,12 @@ Each block's shortest bench, and sfdr, ran once at corners that the specificatio
 
 ## Corners
 
-`signoff sim build/crossings.toml func track_bw settle feedthrough loop startup sfdr --corner fast_hot_low,slow_bcs,fast_wcs` exited 0.
+`signoff sim build/crossings.toml func track_bw settle feedthrough loop startup sfdr --corner fast_hot_low,slow_bcs,fast_wcs` exited 2.
 
-| Row | Limit | fast_hot_low | slow_bcs | fast_wcs | signoff's verdict on the worst |
-|---|---|---|---|---|---|
-| function_typ | at most 1 | 0.534687 %FS | 0.521738 %FS | 0.318875 %FS | met on the schematic |
-| function | at most 1 | 0.534687 %FS | 0.521738 %FS | 0.318875 %FS | met on the schematic |
-| sfdr | at least 58 | 73.892 dBc | 78.142 dBc | 88.453 dBc | met on the schematic |
-| bandwidth | at least 500 | 1439.64 MHz | 1257.77 MHz | 1571.97 MHz | met on the schematic |
-| settling | at most 22 | 10.6544 ns | 11.5806 ns | 10.3724 ns | met on the schematic |
-| feedthrough | at most -55 | -91.4918 dB | -98.2586 dB | -94.0902 dB | met on the schematic |
-| stability_dm | at least 60 | 84.9331 deg | 83.6477 deg | 85.69 deg | met on the schematic |
-| stability_cm | at least 45 | 86.6531 deg | 86.9508 deg | 86.2446 deg | met on the schematic |
-| startup | at most 1000 | 347.05 ns | 397.05 ns | 397.05 ns | met on the schematic |
-| sfdr_stretch | at least 64 | 73.892 dBc | 78.142 dBc | 88.453 dBc | met on the schematic |
-| common_mode_func | at most 10 | 4.92375 mV | 4.29615 mV | 0.89105 mV | met on the schematic |
-| common_mode_sfdr | at most 10 | 5.12895 mV | 4.4395 mV | 0.8584 mV | met on the schematic |
-| common_mode_settle | at most 10 | 4.38645 mV | 5.9371 mV | 0.4631 mV | met on the schematic |
-| common_mode_feedthrough | at most 10 | 5.21235 mV | 4.38315 mV | 0.8113 mV | met on the schematic |
-| loop_operating_point_cm | at most 5 | 0.142338 mV | 0.426339 mV | 0.272224 mV | met on the schematic |
-| loop_operating_point_x | at most 5 | 0.124359 mV | 0.0153809 mV | 0.0856847 mV | met on the schematic |
-| loop_operating_point_gate | at most 50 | 1.16311e-07 mV | 8.15154e-08 mV | 9.56569e-07 mV | met on the schematic |
-
-Figures printed by each bench:
-
-| Bench | Corner | Figures |
-|---|---|---|
-| func | fast_hot_low | cm_error_mv 4.92375, error_pct 0.534687 |
-| func | slow_bcs | cm_error_mv 4.29615, error_pct 0.521738 |
-| func | fast_wcs | cm_error_mv 0.89105, error_pct 0.318875 |
-| track_bw | fast_hot_low | bw_mhz 1439.64 |
-| track_bw | slow_bcs | bw_mhz 1257.77 |
-| track_bw | fast_wcs | bw_mhz 1571.97 |
-| settle | fast_hot_low | cm_error_mv 4.38645, settle_ns 10.6544 |
-| settle | slow_bcs | cm_error_mv 5.9371, settle_ns 11.5806 |
-| settle | fast_wcs | cm_error_mv 0.4631, settle_ns 10.3724 |
-| feedthrough | fast_hot_low | cm_error_mv 5.21235, ft_db -91.4918 |
-| feedthrough | slow_bcs | cm_error_mv 4.38315, ft_db -98.2586 |
-| feedthrough | fast_wcs | cm_error_mv 0.8113, ft_db -94.0902 |
-| loop | fast_hot_low | op_cm_mv 0.142338, op_x_mv 0.124359, op_gate_mv 1.16311E-07, pm_dm_deg 84.9331, pm_cm_deg 86.6531 |
-| loop | slow_bcs | op_cm_mv 0.426339, op_x_mv 0.0153809, op_gate_mv 8.15154E-08, pm_dm_deg 83.6477, pm_cm_deg 86.9508 |
-| loop | fast_wcs | op_cm_mv 0.272224, op_x_mv 0.0856847, op_gate_mv 9.56569E-07, pm_dm_deg 85.69, pm_cm_deg 86.2446 |
-| startup | fast_hot_low | ready_ns 347.05 |
-| startup | slow_bcs | ready_ns 397.05 |
-| startup | fast_wcs | ready_ns 397.05 |
-| sfdr | fast_hot_low | cm_error_mv 5.12895, sfdr_dbc 73.892, hd2_dbc -91.920, hd3_dbc -73.892, sampled_sfdr_dbc 88.151, sampled_hd2_dbc -92.283, sampled_hd3_dbc -88.151 |
-| sfdr | slow_bcs | cm_error_mv 4.4395, sfdr_dbc 78.142, hd2_dbc -100.871, hd3_dbc -78.142, sampled_sfdr_dbc 93.726, sampled_hd2_dbc -102.168, sampled_hd3_dbc -93.726 |
-| sfdr | fast_wcs | cm_error_mv 0.8584, sfdr_dbc 88.453, hd2_dbc -102.038, hd3_dbc -88.453, sampled_sfdr_dbc 94.246, sampled_hd2_dbc -101.085, sampled_hd3_dbc -94.246 |
+No figures were read: the run left no values.csv.
 
 ## Common mode
 
-`signoff sim build/crossings.toml func track_bw sfdr --corner slow_cold_cm_high,slow_cold_cm_low,fast_cm_high,fast_cm_low` exited 1.
+`signoff sim build/crossings.toml func track_bw sfdr --corner slow_cold_cm_high,slow_cold_cm_low,fast_cm_high,fast_cm_low` exited 2.
 
-| Row | Limit | slow_cold_cm_high | slow_cold_cm_low | fast_cm_high | fast_cm_low | signoff's verdict on the worst |
-|---|---|---|---|---|---|---|
-| function_typ | at most 1 | 0.434163 %FS | 0.4143 %FS | 0.3712 %FS | 0.352512 %FS | met on the schematic |
-| function | at most 1 | 0.434163 %FS | 0.4143 %FS | 0.3712 %FS | 0.352512 %FS | met on the schematic |
-| bandwidth | at least 500 | 888.968 MHz | 910.326 MHz | 1838.14 MHz | 1881.89 MHz | met on the schematic |
-| common_mode_func | at most 10 | 0.96025 mV | 10.4176 mV | 1.815 mV | 2.9988 mV | missed on the schematic |
-| sfdr |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
-| sfdr_stretch |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
-| common_mode_sfdr |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
-
-Figures printed by each bench:
-
-| Bench | Corner | Figures |
-|---|---|---|
-| func | slow_cold_cm_high | cm_error_mv 0.96025, error_pct 0.434163 |
-| func | slow_cold_cm_low | cm_error_mv 10.4176, error_pct 0.4143 |
-| func | fast_cm_high | cm_error_mv 1.815, error_pct 0.3712 |
-| func | fast_cm_low | cm_error_mv 2.9988, error_pct 0.352512 |
-| track_bw | slow_cold_cm_high | bw_mhz 888.968 |
-| track_bw | slow_cold_cm_low | bw_mhz 910.326 |
-| track_bw | fast_cm_high | bw_mhz 1838.14 |
-| track_bw | fast_cm_low | bw_mhz 1881.89 |
-| sfdr | slow_cold_cm_high |  |
-| sfdr | slow_cold_cm_low | cm_error_mv 10.3197, sfdr_dbc 93.783, hd2_dbc -93.783, hd3_dbc -95.110, sampled_sfdr_dbc 84.865, sampled_hd2_dbc -94.816, sampled_hd3_dbc -84.865 |
-| sfdr | fast_cm_high | cm_error_mv 1.7135, sfdr_dbc 86.540, hd2_dbc -101.139, hd3_dbc -86.540, sampled_sfdr_dbc 96.225, sampled_hd2_dbc -100.376, sampled_hd3_dbc -96.225 |
-| sfdr | fast_cm_low | cm_error_mv 3.10455, sfdr_dbc 90.050, hd2_dbc -102.955, hd3_dbc -90.050, sampled_sfdr_dbc 98.290, sampled_hd2_dbc -102.411, sampled_hd3_dbc -98.290 |
+No figures were read: the run left no values.csv.
