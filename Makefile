@@ -45,8 +45,8 @@ signoff:
 
 # SFDR at typical with the step limit halved, for the run-time record
 step-check: layout
+	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=80p
 	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=40p
-	signoff sim $(CONFIG) sfdr --corner typ --samples 0 --at step=20p
 
 # each block's shortest bench and sfdr at the crossings, recorded in doc/crossings.md
 crossings: layout
