@@ -61,11 +61,12 @@ limits.
    * - 6
      - Sign-off runs over its time if an SFDR run takes 10 minutes.
      - serious
-     - The SFDR bench runs a truncation-error tolerance of trtol=1 with a 40 ps step limit.
-       Halving the limit moved the SFDR by 0.4 dB at slow_cold on the extracted core (89.90
-       against 89.52 dBc), and 80, 40 and 10 ps gave 87.28, 87.06 and 86.89 dBc at typ on
-       the schematic.
-     - ``make step-check`` runs sfdr at typical with 40 ps and 20 ps. The run times and the
+     - The SFDR bench runs a truncation-error tolerance of trtol=1 with an 80 ps step limit
+       and reltol=3e-4. Halving the limit to 40 ps moved the SFDR by 0.12 dB at typ and
+       0.22 dB at slow_cold on the extracted core (88.43 against 88.55 dBc, 90.97 against
+       91.19 dBc), and reltol=1e-4 with 40 ps moved it by at most 0.3 dB at typ, slow and
+       slow_cold.
+     - ``make step-check`` runs sfdr at typical with 80 ps and 40 ps. The run times and the
        SFDR differences are recorded in the design notes, under Benches, and the sign-off
        cost in the README.
    * - 7
@@ -97,9 +98,11 @@ limits.
      - minor
      - The crossings run covers vdd/2 ± 0.1 V at slow_cold and fast.
      - ``vstress`` runs at vdd/2 + 0.1 V. ``make crossings`` ran func, track_bw and sfdr at
-       both shifts (doc/crossings.md). At slow_cold and vdd/2 - 0.1 V the output common mode
-       is 10.4 mV off, and at vdd/2 + 0.1 V sfdr found no operating point. Both are open in
-       signoff/pending.
+       both shifts (doc/crossings.md). The first run found the output common mode 10.4 mV
+       off at slow_cold and vdd/2 - 0.1 V, mended by a larger share of cmc-steered fold
+       current, and no sfdr operating point at vdd/2 + 0.1 V, mended by ramping the shift in
+       after the operating point. Rows common_mode_input_low (func) and sfdr_input_high
+       (sfdr) keep both cases at slow_cold.
    * - 12
      - The settling budget used 0.6 ns to phi2 against 0.8 ns in the phase table.
      - minor
@@ -147,8 +150,8 @@ limits.
        0.7 ps of clkb spread alone. A 0.26 um pull-up lifted clkb to 1.42 V at fast. S1 and
        S2 are unchanged.
      - Stretch row aperture over 10 fixed-seed mismatch samples at typ. The bench starts in
-       hold with one warm-up cycle and a 40 ps step, and reads the same skew as before
-       within 0.013 ps on four seeds.
+       hold with one warm-up cycle and an 80 ps step, and reads the same skew as a 20 ps
+       step within 0.015 ps on the seeds tried.
    * - 18
      - The drawn core adds capacitance on x, which lowers β and raises the sampled noise,
        and the noise had 13% margin on the schematic.
@@ -171,9 +174,11 @@ limits.
      - The whole sign-off took 234 CPU-minutes, nine sfdr runs of 12.5 minutes among them,
        and a machine with two cores would pass CI's time.
      - serious
-     - sfdr runs with trtol=1 and a 40 ps step limit, track_bw after one hold phase with an
-       8 ps limit, aperture with one warm-up cycle and a 40 ps limit, and the start-up record
-       ends one sample past the 1000 ns limit.
+     - sfdr runs with trtol=1, reltol=3e-4 and an 80 ps step limit, track_bw after one hold
+       phase with an 8 ps limit, aperture with one warm-up cycle and an 80 ps limit, and the
+       start-up record ends one sample past the 1000 ns limit. startup runs at a 200 ps
+       limit, vstress, settle and feedthrough at 50 ps, each against a finer limit on record
+       in the design notes.
      - The README states the CPU-minutes of the last sign-off run by bench (207.6 in all,
        still over the 200 aimed at, listed in signoff/pending as signoff_cost).
    * - 21
