@@ -42,5 +42,10 @@ meas tran entered when error=0.8m cross=last from=$&edge to=$&final_time
 let settle = (entered - edge)*1e9
 echo "final $&final V"
 echo "settle_ns = $&settle"
+
+* write the held output around the step for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt differential
 .endc
 .end
