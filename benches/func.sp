@@ -18,7 +18,9 @@ binput_n sourcen 0 v = {vdd/2+input_cm_shift} - v(level)/2
 
 .control
 save v(outp) v(outn) v(level) v(xdut.xcore.vocm)
-tran 50p 620n 0 50p
+* run with a 100 ps step limit: against 50 ps it gave 0.4063 %FS, the same gain error and
+* an offset within 0.1 uV at typ, in 70% of the time
+tran 100p 620n 0 100p
 let differential = v(outp) - v(outn)
 
 * common mode at the first measured sample
@@ -29,8 +31,12 @@ meas tran vocm_first find v(xdut.xcore.vocm) at=$&first
 let cm_error = 1000*abs((out_p + out_n)/2 - vocm_first)
 echo "cm_error_mv = $&cm_error"
 
-* worst held-sample error against the level sampled
+* worst held-sample error against the level sampled, and sums for a straight-line fit
 let worst = 0
+let sum_x = 0
+let sum_y = 0
+let sum_xx = 0
+let sum_xy = 0
 let index = 0
 while index < 8
   let instant = first + index*50e-9
@@ -45,8 +51,20 @@ while index < 8
   if error > worst
     let worst = error
   end
+  let sum_x = sum_x + applied
+  let sum_y = sum_y + held
+  let sum_xx = sum_xx + applied*applied
+  let sum_xy = sum_xy + applied*held
   let index = index + 1
 end
 echo "error_pct = $&worst"
+
+* fit held = gain*level + offset, and refer the offset to the input
+let slope = (8*sum_xy - sum_x*sum_y)/(8*sum_xx - sum_x*sum_x)
+let intercept = (sum_y - slope*sum_x)/8
+let gain_error = 100*(slope - 1)
+let offset = 1000*intercept/slope
+echo "gain_error_pct = $&gain_error"
+echo "offset_mv = $&offset"
 .endc
 .end
