@@ -12,8 +12,8 @@ vpulse clockpulse 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
 bclock clocksource 0 v = time < 240n ? v(clockpulse) : 0
 
 * full-scale 140 MHz tone
-vtone_p sourcep 0 sin({vdd/2 + input_cm_shift} 0.2 140meg 0 0 0)
-vtone_n sourcen 0 sin({vdd/2 + input_cm_shift} -0.2 140meg 0 0 0)
+vtone_p sourcep 0 sin({vdd/2} 0.2 140meg 0 0 0)
+vtone_n sourcen 0 sin({vdd/2} -0.2 140meg 0 0 0)
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.vocm)

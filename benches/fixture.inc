@@ -1,8 +1,14 @@
 * Bench fixture
 
 * receiver output, 50 ohm per side
-rsource_p sourcep inp 50
-rsource_n sourcen inn 50
+rsource_p shiftp inp 50
+rsource_n shiftn inn 50
+
+* move the input common mode by input_cm_shift over the first 20 ns
+* The operating point is then solved at vdd/2. At slow_cold with vdd/2 + 0.1 V every
+* operating-point method failed, and no bench measures before 60 ns.
+vshift_p shiftp sourcep pwl(0 0 20n {input_cm_shift})
+vshift_n shiftn sourcen pwl(0 0 20n {input_cm_shift})
 
 * clock through 50 ohm
 rclock clocksource clk 50

@@ -13,8 +13,8 @@ vclock clocksource 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
 vlevel level 0 pwl(0 0 180n 0 181n -0.4 230n -0.4 231n 0.4 280n 0.4 281n -0.28571 330n -0.28571
 + 331n 0.28571 380n 0.28571 381n -0.17143 430n -0.17143 431n 0.17143 480n 0.17143 481n -0.05714
 + 530n -0.05714 531n 0.05714)
-binput_p sourcep 0 v = {vdd/2+input_cm_shift} + v(level)/2
-binput_n sourcen 0 v = {vdd/2+input_cm_shift} - v(level)/2
+binput_p sourcep 0 v = {vdd/2} + v(level)/2
+binput_n sourcen 0 v = {vdd/2} - v(level)/2
 
 .control
 save v(outp) v(outn) v(level) v(xdut.xcore.vocm)

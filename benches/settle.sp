@@ -14,8 +14,8 @@ bclock clocksource 0 v = time < 290n ? v(clockpulse) : 0
 * samples alternate between -FS and +FS, the last one +FS; levels move 5 ns after each sampling instant
 vsteps steps 0 pulse(-0.4 0.4 30n 1n 1n 49n 100n)
 blevel level 0 v = time < 281n ? v(steps) : 0.4
-binput_p sourcep 0 v = {vdd/2+input_cm_shift} + v(level)/2
-binput_n sourcen 0 v = {vdd/2+input_cm_shift} - v(level)/2
+binput_p sourcep 0 v = {vdd/2} + v(level)/2
+binput_n sourcen 0 v = {vdd/2} - v(level)/2
 
 .control
 save v(outp) v(outn) v(xdut.xcore.vocm)

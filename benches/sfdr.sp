@@ -17,13 +17,8 @@ venable en 0 {vdd}
 vclock clocksource 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
 
 * 0.8 Vpp differential tone around vdd/2
-vtone_p tonep 0 sin({vdd/2} 0.2 141.875meg 0 0 0)
-vtone_n tonen 0 sin({vdd/2} -0.2 141.875meg 0 0 0)
-* move the input common mode by input_cm_shift over the first 20 ns, so that the operating
-* point is solved at vdd/2: at slow_cold with vdd/2 + 0.1 V every operating-point method
-* failed, while the 200 ns of warm-up leave the shift settled long before the first sample
-vshift_p sourcep tonep pwl(0 0 20n {input_cm_shift})
-vshift_n sourcen tonen pwl(0 0 20n {input_cm_shift})
+vtone_p sourcep 0 sin({vdd/2} 0.2 141.875meg 0 0 0)
+vtone_n sourcen 0 sin({vdd/2} -0.2 141.875meg 0 0 0)
 
 .control
 echo "step limit $&limit s"

@@ -14,8 +14,8 @@ vpulse clockpulse 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
 bclock clocksource 0 v = time < 60n ? v(clockpulse) : {vdd}
 
 .include track_tones.inc
-binput_p sourcep 0 v = {vdd/2+input_cm_shift} + v(tones)
-binput_n sourcen 0 v = {vdd/2+input_cm_shift} - v(tones)
+binput_p sourcep 0 v = {vdd/2} + v(tones)
+binput_n sourcen 0 v = {vdd/2} - v(tones)
 
 .control
 save v(sourcep) v(sourcen) v(xdut.xcore.ap) v(xdut.xcore.an) v(xdut.xcore.xp) v(xdut.xcore.xn)

@@ -26,12 +26,85 @@ Each block's shortest bench, and sfdr, ran once at corners that the specificatio
 
 ## Corners
 
-`signoff sim build/crossings.toml func track_bw settle feedthrough loop startup sfdr --corner fast_hot_low,slow_bcs,fast_wcs` exited 2.
+`signoff sim build/crossings.toml func track_bw settle feedthrough loop startup sfdr --corner fast_hot_low,slow_bcs,fast_wcs` exited 0.
 
-No figures were read: the run left no values.csv.
+| Row | Limit | fast_hot_low | slow_bcs | fast_wcs | signoff's verdict on the worst |
+|---|---|---|---|---|---|
+| function_typ | at most 1 | 0.548825 %FS | 0.531638 %FS | 0.329062 %FS | met on the schematic |
+| function | at most 1 | 0.548825 %FS | 0.531638 %FS | 0.329062 %FS | met on the schematic |
+| sfdr | at least 58 | 74.117 dBc | 79.034 dBc | 88.823 dBc | met on the schematic |
+| bandwidth | at least 500 | 1439.66 MHz | 1257.79 MHz | 1571.96 MHz | met on the schematic |
+| settling | at most 22 | 10.6161 ns | 11.5363 ns | 10.3397 ns | met on the schematic |
+| feedthrough | at most -55 | -91.412 dB | -98.3117 dB | -94.0055 dB | met on the schematic |
+| stability_dm | at least 60 | 84.9489 deg | 83.664 deg | 85.6945 deg | met on the schematic |
+| stability_cm | at least 45 | 87.0911 deg | 87.1437 deg | 85.9591 deg | met on the schematic |
+| startup | at most 1000 | 347.05 ns | 347.05 ns | 397.05 ns | met on the schematic |
+| sfdr_stretch | at least 64 | 74.117 dBc | 79.034 dBc | 88.823 dBc | met on the schematic |
+| common_mode_func | at most 10 | 3.7182 mV | 1.08885 mV | 0.70575 mV | met on the schematic |
+| common_mode_sfdr | at most 10 | 3.97125 mV | 1.24615 mV | 0.5857 mV | met on the schematic |
+| common_mode_settle | at most 10 | 2.8118 mV | 2.8722 mV | 0.38865 mV | met on the schematic |
+| common_mode_feedthrough | at most 10 | 4.0511 mV | 1.24495 mV | 0.5707 mV | met on the schematic |
+| loop_operating_point_cm | at most 5 | 0.0448171 mV | 0.119619 mV | 0.275898 mV | met on the schematic |
+| loop_operating_point_x | at most 5 | 0.123782 mV | 0.015448 mV | 0.0854946 mV | met on the schematic |
+| loop_operating_point_gate | at most 50 | 6.46739e-08 mV | 6.57937e-08 mV | 9.58663e-07 mV | met on the schematic |
+| common_mode_input_low | at most 10 | no value | no value | no value | met on the schematic |
+| sfdr_input_high | at least 58 | no value | no value | no value | met on the schematic |
+
+Figures printed by each bench:
+
+| Bench | Corner | Figures |
+|---|---|---|
+| func | fast_hot_low | cm_error_mv 3.7182, error_pct 0.548825 |
+| func | slow_bcs | cm_error_mv 1.08885, error_pct 0.531638 |
+| func | fast_wcs | cm_error_mv 0.70575, error_pct 0.329062 |
+| track_bw | fast_hot_low | bw_mhz 1439.66 |
+| track_bw | slow_bcs | bw_mhz 1257.79 |
+| track_bw | fast_wcs | bw_mhz 1571.96 |
+| settle | fast_hot_low | cm_error_mv 2.8118, settle_ns 10.6161 |
+| settle | slow_bcs | cm_error_mv 2.8722, settle_ns 11.5363 |
+| settle | fast_wcs | cm_error_mv 0.38865, settle_ns 10.3397 |
+| feedthrough | fast_hot_low | cm_error_mv 4.0511, ft_db -91.412 |
+| feedthrough | slow_bcs | cm_error_mv 1.24495, ft_db -98.3117 |
+| feedthrough | fast_wcs | cm_error_mv 0.5707, ft_db -94.0055 |
+| loop | fast_hot_low | op_cm_mv 0.0448171, op_x_mv 0.123782, op_gate_mv 6.46739E-08, pm_dm_deg 84.9489, pm_cm_deg 87.0911 |
+| loop | slow_bcs | op_cm_mv 0.119619, op_x_mv 0.015448, op_gate_mv 6.57937E-08, pm_dm_deg 83.664, pm_cm_deg 87.1437 |
+| loop | fast_wcs | op_cm_mv 0.275898, op_x_mv 0.0854946, op_gate_mv 9.58663E-07, pm_dm_deg 85.6945, pm_cm_deg 85.9591 |
+| startup | fast_hot_low | ready_ns 347.05 |
+| startup | slow_bcs | ready_ns 347.05 |
+| startup | fast_wcs | ready_ns 397.05 |
+| sfdr | fast_hot_low | cm_error_mv 3.97125, sfdr_dbc 74.117, hd2_dbc -92.605, hd3_dbc -74.117, sampled_sfdr_dbc 89.228, sampled_hd2_dbc -93.249, sampled_hd3_dbc -89.228 |
+| sfdr | slow_bcs | cm_error_mv 1.24615, sfdr_dbc 79.034, hd2_dbc -102.267, hd3_dbc -79.034, sampled_sfdr_dbc 92.423, sampled_hd2_dbc -105.155, sampled_hd3_dbc -92.423 |
+| sfdr | fast_wcs | cm_error_mv 0.5857, sfdr_dbc 88.823, hd2_dbc -101.969, hd3_dbc -88.823, sampled_sfdr_dbc 95.535, sampled_hd2_dbc -100.826, sampled_hd3_dbc -95.535 |
 
 ## Common mode
 
-`signoff sim build/crossings.toml func track_bw sfdr --corner slow_cold_cm_high,slow_cold_cm_low,fast_cm_high,fast_cm_low` exited 2.
+`signoff sim build/crossings.toml func track_bw sfdr --corner slow_cold_cm_high,slow_cold_cm_low,fast_cm_high,fast_cm_low` exited 1.
 
-No figures were read: the run left no values.csv.
+| Row | Limit | slow_cold_cm_high | slow_cold_cm_low | fast_cm_high | fast_cm_low | signoff's verdict on the worst |
+|---|---|---|---|---|---|---|
+| sfdr | at least 58 | 89.811 dBc | 93.928 dBc | 86.292 dBc | 89.211 dBc | met on the schematic |
+| bandwidth | at least 500 | 886.158 MHz | 908.501 MHz | 1838.07 MHz | 1881.82 MHz | met on the schematic |
+| sfdr_stretch | at least 64 | 89.811 dBc | 93.928 dBc | 86.292 dBc | 89.211 dBc | met on the schematic |
+| common_mode_sfdr | at most 10 | 4.3568 mV | 3.86795 mV | 0.7491 mV | 2.84135 mV | met on the schematic |
+| common_mode_input_low | at most 10 | no value | no value | no value | no value | met on the schematic |
+| sfdr_input_high | at least 58 | no value | no value | no value | no value | met on the schematic |
+| function_typ |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
+| function |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
+| common_mode_func |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
+
+Figures printed by each bench:
+
+| Bench | Corner | Figures |
+|---|---|---|
+| func | slow_cold_cm_high | error_pct 0 |
+| func | slow_cold_cm_low | cm_error_mv 1.1106, error_pct 0.417738, gain_error_pct -0.783668, offset_mv -0.187646 |
+| func | fast_cm_high | cm_error_mv 0.905, error_pct 0.3822, gain_error_pct -0.706454, offset_mv 0.218888 |
+| func | fast_cm_low | cm_error_mv 2.6795, error_pct 0.362713, gain_error_pct -0.668541, offset_mv -0.217259 |
+| track_bw | slow_cold_cm_high | bw_mhz 886.158 |
+| track_bw | slow_cold_cm_low | bw_mhz 908.501 |
+| track_bw | fast_cm_high | bw_mhz 1838.07 |
+| track_bw | fast_cm_low | bw_mhz 1881.82 |
+| sfdr | slow_cold_cm_high | cm_error_mv 4.3568, sfdr_dbc 89.811, hd2_dbc -89.811, hd3_dbc -90.813, sampled_sfdr_dbc 90.723, sampled_hd2_dbc -90.723, sampled_hd3_dbc -92.406 |
+| sfdr | slow_cold_cm_low | cm_error_mv 3.86795, sfdr_dbc 93.928, hd2_dbc -93.928, hd3_dbc -95.016, sampled_sfdr_dbc 85.111, sampled_hd2_dbc -95.038, sampled_hd3_dbc -85.111 |
+| sfdr | fast_cm_high | cm_error_mv 0.7491, sfdr_dbc 86.292, hd2_dbc -102.841, hd3_dbc -86.292, sampled_sfdr_dbc 95.250, sampled_hd2_dbc -102.257, sampled_hd3_dbc -95.250 |
+| sfdr | fast_cm_low | cm_error_mv 2.84135, sfdr_dbc 89.211, hd2_dbc -99.940, hd3_dbc -89.211, sampled_sfdr_dbc 99.263, sampled_hd2_dbc -99.628, sampled_hd3_dbc -99.263 |
