@@ -5,8 +5,9 @@ CONFIG ?= signoff/snotrack.toml
 BENCH ?= sfdr
 CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
+MODEL ?= model/snotrack_th.sv
 
-.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings clean
+.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings seq-bench seq-reset seq-flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -51,6 +52,22 @@ step-check: layout
 # each block's shortest bench and sfdr at the crossings, recorded in doc/crossings.md
 crossings: layout
 	$(PYTHON) scripts/crossings.py
+
+# sequencer bench around the track-and-hold model
+seq-bench:
+	@mkdir -p build/seq
+	iverilog -g2012 -o build/seq/snotrack_seq_tb.vvp tests/seq/snotrack_seq_tb.sv rtl/snotrack_seq.sv $(MODEL)
+	vvp -n build/seq/snotrack_seq_tb.vvp
+
+# sequencer reset test
+seq-reset:
+	@mkdir -p build/seq
+	iverilog -g2012 -o build/seq/snotrack_seq_reset_tb.vvp tests/seq/snotrack_seq_reset_tb.sv rtl/snotrack_seq.sv
+	vvp -n build/seq/snotrack_seq_reset_tb.vvp
+
+# sequencer through the stock OpenROAD flow, written to build/flow
+seq-flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
