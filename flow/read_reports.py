@@ -33,11 +33,10 @@ def metric(metrics, key, path):
 
 
 def route_violations(route_json, drc_report):
-    path = route_json
-    count = metric(read_json(path), "detailedroute__route__drc_errors", path)
+    count = metric(read_json(route_json), "detailedroute__route__drc_errors", route_json)
     try:
         with open(drc_report) as file:
-            listed = sum(1 for line in file if line.startswith("violation type:"))
+            listed = sum(1 for line in file if line.strip().startswith("violation type:"))
     except OSError as error:
         fail(f"cannot read {drc_report}: {error}")
     if listed != count:

@@ -55,6 +55,13 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The start resistor grew to 150 um for device stress and no longer fitted along the bottom of a half.** It is drawn as three 50 um segments of the rhigh PCell in series, stacked below one another, and LVS merges them into the one 150 um resistor of the schematic.
 - **The planted fault cb_bottom_to_vss was no longer caught once the core was drawn** (sign-off run, faults). The patch tied Cb to vss in the schematic, but every bench simulates the extracted layout, so function_typ still read 0.44 %FS. The patch now ties the Cb bottom plate to the vss track in the layout script too, and the fault rebuilds the layout with `make layout`. function_typ then reads 10.3 %FS.
 
+## Sequencer
+
+- **en, valid and frame stayed unknown with rst_n held low from time zero** (reset test in Icarus, rst_n low by its declaration). No edge marked the start of that reset, so the asynchronous clear never ran and the registers kept x until the first clock edge. The outputs are now gated with the clear as well, so they read 0 whenever rst_n or enable is low.
+- **The reset test saw en and valid high in reset** at the instants rst_n fell. Its reads fell on the same nanosecond as the stimulus and ran ahead of the clear. The reads now lie half a nanosecond off the stimulus.
+- **The first flow run stopped in the power grid** (PDN-0185). The platform grid places 2.2 um TopMetal1 straps at a 75.6 um pitch from a 13.6 um offset, which did not fit a 45 um core. The core is now 65 um square in a 100 um die.
+- **Hold repair added 23 buffers to 13 registers** (worst hold slack -0.072 ns at en_q before repair). The 0.2 ns clock uncertainty of the constraints applied to hold as well as setup. Hold now has 0.05 ns, the flow adds one buffer, and the hold slack is 0.128 ns at the fast corner.
+
 ## Benches
 
 - **The DC operating point of the noise bench had S1 nearly off in track.** The enable latch of the clock generator holds either state while clk is high, and the operating point settled it disabled, so the phases sat in hold. The bench pulls that latch node up through a noiseless 1 kohm, as en does.
