@@ -11,8 +11,8 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# Floorplan. The core must be over 54 um wide for the TopMetal straps of the
-# platform grid.
+# Size the floorplan. The core must be over 54 um wide to take the TopMetal
+# straps of the platform grid.
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5
 export PLACE_DENSITY = 0.5
@@ -31,5 +31,5 @@ export FASTROUTE_TCL = $(SNOTRACK_ROOT)/flow/fastroute.tcl
 export FILL_CELLS =
 export PRE_DETAIL_ROUTE_TCL = $(SNOTRACK_ROOT)/flow/fill.tcl
 
-# worst slack of each corner beside the final report
+# write the worst slack of each corner beside the final report
 export POST_FINAL_REPORT_TCL = $(SNOTRACK_ROOT)/flow/corner_slack.tcl

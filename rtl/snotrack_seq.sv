@@ -1,8 +1,7 @@
 // Track-and-hold sequencer
 
 module snotrack_seq #(
-  // 600 ns at 20 MHz, past the start-up bench's worst ready time (447 ns, 497 ns at slow in an earlier run)
-  parameter int VALID_CYCLES = 12
+  parameter int VALID_CYCLES = 12  // 600 ns, past the worst startup ready time of 447 ns (497 ns at slow in an earlier run)
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -39,7 +38,7 @@ module snotrack_seq #(
       sample_count <= '0;
       frame_q <= 1'b0;
     end else begin
-      // enable_seen is set by the clock alone, which synchronises the release of clear_n
+      // Set enable_seen on the clock alone, so that it synchronises the release of clear_n.
       enable_seen <= 1'b1;
       en_q <= enable_seen;
 

@@ -35,7 +35,7 @@ module snotrack_seq_reset_tb;
     .frame(frame)
   );
 
-  // clock, held in its state while stopped
+  // run the clock, which holds its level while stopped
   always begin
     #(PERIOD_NS / 2.0);
     if (clock_running) clk = ~clk;
@@ -101,7 +101,7 @@ module snotrack_seq_reset_tb;
   initial begin
     $display("snotrack_seq reset test, outputs read every %0.0f ns", READ_STEP_NS);
 
-    // power-up: reset from time zero, enable not driven yet, clock running
+    // reset from time zero at power-up, enable undriven, clock running
     #0.001 read_outputs("1 ps after time zero");
     #20 enable = 1'b0;
     $display("reset from time zero, enable undriven then low, clock running");
@@ -144,7 +144,7 @@ module snotrack_seq_reset_tb;
     #(2 * PERIOD_NS) clock_running = 1'b1;
     wait_for_valid("clock restarted after reset");
 
-    // short reset pulse with valid up
+    // pulse rst_n for 1 ns with valid up
     @(posedge clk);
     #10 rst_n = 1'b0;
     #1 rst_n = 1'b1;

@@ -25,7 +25,7 @@ module snotrack_seq_tb;
   // held-sample error bound, percent of full scale
   parameter real ERROR_BOUND_PCT = 2.0;
 
-  // limits by clock count
+  // bound every wait by clock count
   localparam int START_LIMIT = 40;
   localparam int CYCLE_LIMIT = 2000;
   localparam int MIN_SAMPLES = 200;
@@ -88,7 +88,7 @@ module snotrack_seq_tb;
     $display("FAIL at %0.1f ns: %s", $realtime, message);
   endtask
 
-  // clock, held in its state while stopped
+  // run the clock, which holds its level while stopped
   always begin
     #(PERIOD_NS / 2.0);
     if (clock_running) begin
@@ -97,7 +97,7 @@ module snotrack_seq_tb;
     end
   end
 
-  // differential input around the common mode
+  // drive the differential input around the common mode
   always begin
     inp = COMMON_MODE_V + input_diff($realtime) / 2.0;
     inn = COMMON_MODE_V - input_diff($realtime) / 2.0;
@@ -280,7 +280,7 @@ module snotrack_seq_tb;
     check_start("restart after the clock stopped low");
     run_valid("restart after the clock stopped low", 70);
 
-    // short drop with the clock stopped high
+    // drop enable briefly with the clock stopped high
     @(posedge clk);
     #1 clock_running = 1'b0;
     #(3 * PERIOD_NS);
@@ -291,7 +291,7 @@ module snotrack_seq_tb;
     check_start("restart after the clock stopped high");
     run_valid("restart after the clock stopped high", 40);
 
-    // totals
+    // check the totals
     @(posedge clk);
     #(PERIOD_NS / 2.0);
     $display("samples checked %0d, worst error %0.3f %%FS", samples_checked, worst_error_pct);
