@@ -129,6 +129,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--doc", default="doc/crossings.md")
     parser.add_argument("--report-only", action="store_true", help="write the document from the last run")
+    parser.add_argument("--group", choices=[name for name, _, _ in GROUPS], help="run this group alone and report the others from their last run")
     arguments = parser.parse_args()
 
     write_config()
@@ -136,7 +137,7 @@ def main():
     failed = False
     sections = []
     for name, corners, benches in GROUPS:
-        if arguments.report_only:
+        if arguments.report_only or (arguments.group and arguments.group != name):
             out, status = f"build/crossings/{name}", read_status(name)
         else:
             out, status = run_group(name, corners, benches, arguments.jobs)
@@ -191,7 +192,13 @@ def write_doc(path, sections):
             table.setdefault(row["row"], {})[row["where"]] = row
         for row_name in statuses:
             table.setdefault(row_name, {})
+
+        # keep rows run at their own conditions (an `at` of the row) for a table of their own
+        own = {name: values for name, values in table.items()
+               if values and not any(corner in values for corner in corners)}
         for row_name, values in table.items():
+            if row_name in own:
+                continue
             verdict, limit = statuses.get(row_name, ("no verdict printed", "", ""))[:2]
             if not values and verdict.startswith("not measured"):
                 verdict = "not measured, " + statuses[row_name][2]
@@ -200,6 +207,13 @@ def write_doc(path, sections):
                 value = values.get(corner)
                 cells.append(f"{value['value']} {value['unit']}" if value else "no value")
             lines.append(f"| {row_name} | {limit} | " + " | ".join(cells) + f" | {verdict} |")
+        if own:
+            lines += ["", "Rows that set conditions of their own ran at each corner with those conditions:", "",
+                      "| Row | Limit | Corner and conditions | Value | signoff's verdict on the worst |", "|---|---|---|---|---|"]
+            for row_name, values in own.items():
+                verdict, limit = statuses.get(row_name, ("no verdict printed", "", ""))[:2]
+                for where, value in values.items():
+                    lines.append(f"| {row_name} | {limit} | {where} | {value['value']} {value['unit']} | {verdict} |")
         lines += ["", "Figures printed by each bench:", "", "| Bench | Corner | Figures |", "|---|---|---|"]
         for bench in benches:
             for corner in corners:

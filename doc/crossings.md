@@ -47,8 +47,17 @@ Each block's shortest bench, and sfdr, ran once at corners that the specificatio
 | loop_operating_point_cm | at most 5 | 0.0448171 mV | 0.119619 mV | 0.275898 mV | met on the schematic |
 | loop_operating_point_x | at most 5 | 0.123782 mV | 0.015448 mV | 0.0854946 mV | met on the schematic |
 | loop_operating_point_gate | at most 50 | 6.46739e-08 mV | 6.57937e-08 mV | 9.58663e-07 mV | met on the schematic |
-| common_mode_input_low | at most 10 | no value | no value | no value | met on the schematic |
-| sfdr_input_high | at least 58 | no value | no value | no value | met on the schematic |
+
+Rows that set conditions of their own ran at each corner with those conditions:
+
+| Row | Limit | Corner and conditions | Value | signoff's verdict on the worst |
+|---|---|---|---|---|
+| common_mode_input_low | at most 10 | fast_hot_low input_cm_shift=-0.1 | 6.51855 mV | met on the schematic |
+| common_mode_input_low | at most 10 | slow_bcs input_cm_shift=-0.1 | 5.8129 mV | met on the schematic |
+| common_mode_input_low | at most 10 | fast_wcs input_cm_shift=-0.1 | 1.2746 mV | met on the schematic |
+| sfdr_input_high | at least 58 | fast_hot_low input_cm_shift=0.1 | 71.378 dBc | met on the schematic |
+| sfdr_input_high | at least 58 | slow_bcs input_cm_shift=0.1 | 78.265 dBc | met on the schematic |
+| sfdr_input_high | at least 58 | fast_wcs input_cm_shift=0.1 | 85.573 dBc | met on the schematic |
 
 Figures printed by each bench:
 
@@ -86,11 +95,22 @@ Figures printed by each bench:
 | bandwidth | at least 500 | 886.158 MHz | 908.501 MHz | 1838.07 MHz | 1881.82 MHz | met on the schematic |
 | sfdr_stretch | at least 64 | 89.811 dBc | 93.928 dBc | 86.292 dBc | 89.211 dBc | met on the schematic |
 | common_mode_sfdr | at most 10 | 4.3568 mV | 3.86795 mV | 0.7491 mV | 2.84135 mV | met on the schematic |
-| common_mode_input_low | at most 10 | no value | no value | no value | no value | met on the schematic |
-| sfdr_input_high | at least 58 | no value | no value | no value | no value | met on the schematic |
 | function_typ |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
 | function |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
 | common_mode_func |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
+
+Rows that set conditions of their own ran at each corner with those conditions:
+
+| Row | Limit | Corner and conditions | Value | signoff's verdict on the worst |
+|---|---|---|---|---|
+| common_mode_input_low | at most 10 | slow_cold_cm_high input_cm_shift=-0.1 | 1.1106 mV | met on the schematic |
+| common_mode_input_low | at most 10 | slow_cold_cm_low input_cm_shift=-0.1 | 1.1106 mV | met on the schematic |
+| common_mode_input_low | at most 10 | fast_cm_high input_cm_shift=-0.1 | 2.6795 mV | met on the schematic |
+| common_mode_input_low | at most 10 | fast_cm_low input_cm_shift=-0.1 | 2.6795 mV | met on the schematic |
+| sfdr_input_high | at least 58 | slow_cold_cm_high input_cm_shift=0.1 | 89.811 dBc | met on the schematic |
+| sfdr_input_high | at least 58 | slow_cold_cm_low input_cm_shift=0.1 | 89.811 dBc | met on the schematic |
+| sfdr_input_high | at least 58 | fast_cm_high input_cm_shift=0.1 | 86.292 dBc | met on the schematic |
+| sfdr_input_high | at least 58 | fast_cm_low input_cm_shift=0.1 | 86.292 dBc | met on the schematic |
 
 Figures printed by each bench:
 
