@@ -7,7 +7,7 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 MODEL ?= model/snotrack_th.sv
 
-.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings seq-bench seq-reset seq-flow clean
+.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings seq-bench seq-reset seq-flow datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -68,6 +68,13 @@ seq-reset:
 # sequencer through the stock OpenROAD flow, written to build/flow
 seq-flow:
 	flow/run.sh
+
+# datasheet and its plots from a whole sign-off run, named by RUN_LABEL
+RUN ?= build/signoff
+RUN_LABEL ?= the sign-off run in $(RUN)
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN)/snotrack --out doc
+	$(PYTHON) scripts/datasheet.py $(RUN)/snotrack $(RUN)/sampler --label "$(RUN_LABEL)" --out doc/datasheet.md
 
 clean:
 	rm -rf build

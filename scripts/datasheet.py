@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""Datasheet of snotrack from a sign-off run"""
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import statistics
+import sys
+
+CORNERS = ["typ", "slow", "slow_cold", "fast"]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_values(run):
+    """Every row value of a run, as {row: {where: value}}."""
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"no {path}")
+    values = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            try:
+                values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+            except (KeyError, ValueError):
+                raise DatasheetError(f"{path}: unreadable record {record}") from None
+    return values
+
+
+def read_figures(folder, names):
+    """The named 'name = value' figures that a run printed in its logs."""
+    found = {}
+    for log in ("run.log", "post.log", "command.log"):
+        path = os.path.join(folder, log)
+        if os.path.isfile(path):
+            with open(path) as handle:
+                for line in handle:
+                    match = FIGURE.match(line)
+                    if match and match[1] in names:
+                        found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{folder}: no {', '.join(missing)} in its logs")
+    return found
+
+
+def row(values, name, wheres=None):
+    if name not in values:
+        raise DatasheetError(f"row {name} has no values in the run")
+    picked = values[name] if wheres is None else {where: values[name].get(where) for where in wheres}
+    if not picked or any(value is None for value in picked.values()):
+        raise DatasheetError(f"row {name} lacks a value at {', '.join(w for w, v in picked.items() if v is None) or 'any point'}")
+    return picked
+
+
+def spread(values, digits):
+    """Minimum, typical (at typ where there is one) and maximum of a set of values, as text."""
+    numbers = list(values.values())
+    typical = values.get("typ", values.get("typ temp=70", ""))
+    text = [f"{min(numbers):.{digits}f}", f"{typical:.{digits}f}" if typical != "" else "", f"{max(numbers):.{digits}f}"]
+    return text
+
+
+def samples_of(values):
+    return {where: value for where, value in values.items() if "sample" in where}
+
+
+def block_area_estimate(root):
+    """Drawn core area plus an estimate for the schematic blocks: cap_cmim plates, and MOS gates and diffusions."""
+    plate, active = 0.0, 0.0
+    for name in ("snotrack_ota", "snotrack_cmfb", "snotrack_bias", "snotrack_switches", "snotrack_clkgen"):
+        with open(os.path.join(root, "circuits", f"{name}.spice")) as handle:
+            for line in handle:
+                words = line.split()
+                if not words or not words[0].lower().startswith("x"):
+                    continue
+                size = dict(re.findall(r"(\w+)=([0-9.]+)u", line))
+                if "cap_cmim" in words:
+                    plate += (float(size["w"]) + 0.6) * (float(size["l"]) + 0.6)
+                elif "sg13_lv_nmos" in words or "sg13_lv_pmos" in words:
+                    fingers = int(re.search(r"ng=(\d+)", line)[1]) if "ng=" in line else 1
+                    active += float(size["w"]) * (float(size["l"]) + 0.6) + float(size["w"]) / fingers * 0.6
+                elif "rppd" in words:
+                    plate += float(size["w"]) * float(size["l"]) * 3
+    return plate, active
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="run folder of signoff/snotrack.toml, such as build/signoff/snotrack")
+    parser.add_argument("sampler", help="run folder of signoff/sampler.toml, such as build/signoff/sampler")
+    parser.add_argument("--label", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    arguments = parser.parse_args(argv)
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+    try:
+        text = datasheet(arguments.run, arguments.sampler, arguments.label, root)
+    except (DatasheetError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.out, "w") as handle:
+        handle.write(text)
+    print(f"datasheet: wrote {arguments.out}")
+    return 0
+
+
+def datasheet(run, sampler, label, root):
+    values = read_values(run)
+    core = read_values(sampler)
+    with open(os.path.join(sampler, "report.json")) as handle:
+        core_area = json.load(handle)["figures"]["snotrack_sampler.area_um2"]
+
+    # collect the electrical table
+    table = []
+
+    def add(name, values_text, unit, source, bench, limit):
+        table.append(f"| {name} | {limit} | {' | '.join(values_text)} | {unit} | {source} | {bench} |")
+
+    add("SFDR, 141.875 MHz, 0.8 Vpp", spread(row(values, "sfdr", CORNERS), 1), "dBc", "extracted core", "sfdr", "at least 58 (stretch 64)")
+    add("SFDR over 5 mismatch samples, typ", spread(samples_of(row(values, "sfdr_mismatch")), 1), "dBc", "extracted core", "sfdr", "at least 58")
+    add("SFDR, input common mode vdd/2 + 0.1 V, slow_cold", spread(row(values, "sfdr_input_high"), 1), "dBc", "extracted core", "sfdr", "at least 58")
+    add("track-mode bandwidth, source to Cs", spread(row(values, "bandwidth", CORNERS), 0), "MHz", "extracted core", "track_bw", "at least 500")
+    add("core bandwidth, drawn core alone", spread(row(core, "core_bandwidth", CORNERS), 0), "MHz", "extracted core", "core_bw", "at least 500")
+    add("hold settling to 0.1% of full scale", spread(row(values, "settling", CORNERS), 1), "ns", "extracted core", "settle", "at most 22")
+    add("hold feedthrough, 140 MHz full scale", spread(row(values, "feedthrough", CORNERS), 1), "dB", "extracted core", "feedthrough", "at most -55")
+    add("largest device voltage, fast", spread(row(values, "stress"), 3), "V", "extracted core", "vstress", "at most 1.42")
+    add("largest device voltage, fast, 70 C", spread(row(values, "stress_hot"), 3), "V", "extracted core", "vstress", "at most 1.42")
+    add("input-referred noise, 70 C", spread(row(values, "noise"), 1), "uVrms", "extracted core", "noise", "at most 200")
+    add("supply power at 20 MS/s, typ", spread(row(values, "power"), 2), "mW", "extracted core", "power", "at most 3.5")
+    add("held-sample error, eight levels", spread(row(values, "function", CORNERS), 2), "%FS", "extracted core", "func", "at most 1")
+    add("held-sample error over 5 mismatch samples", spread(samples_of(row(values, "function_mismatch")), 2), "%FS", "extracted core", "func", "at most 1")
+    add("differential phase margin", spread(row(values, "stability_dm", CORNERS), 1), "deg", "extracted core", "loop", "at least 60")
+    add("common-mode phase margin", spread(row(values, "stability_cm", CORNERS), 1), "deg", "extracted core", "loop", "at least 45")
+    add("start-up, worse of power-up and enable", spread(row(values, "startup", CORNERS), 0), "ns", "extracted core", "startup", "at most 1000")
+    add("aperture-delay sigma, 10 samples", spread(row(values, "aperture"), 2), "ps", "extracted core", "aperture", "stretch, at most 1")
+    common = {}
+    for name in ("common_mode_func", "common_mode_sfdr", "common_mode_settle", "common_mode_feedthrough"):
+        for where, value in row(values, name, CORNERS).items():
+            common[where] = max(common.get(where, 0.0), value)
+    add("output common mode against vocm, worst bench", spread(common, 1), "mV", "extracted core", "func, sfdr, settle, feedthrough", "at most 10")
+    add("power-down supply current, bench current included", spread(row(values, "powerdown_current"), 1), "uA", "extracted core", "powerdown", "at most 25")
+    add("model SFDR against the transistors", spread(row(values, "model_agreement", CORNERS), 2), "dB", "model and extracted core", "model", "at most 3")
+
+    # read the model and transistor SFDR beside each other
+    model_lines = []
+    for corner in CORNERS:
+        found = read_figures(os.path.join(run, "spec", "model", corner), ["model_sfdr_dbc", "transistor_sfdr_dbc", "sfdr_error_db"])
+        model_lines.append(f"| {corner} | {found['model_sfdr_dbc']:.1f} | {found['transistor_sfdr_dbc']:.1f} | {found['sfdr_error_db']:.2f} |")
+
+    # offset and gain error over the mismatch samples of func
+    offsets, gains = [], []
+    for sample in range(1, 6):
+        found = read_figures(os.path.join(run, "spec", "func", f"typ_sample_{sample}"), ["offset_mv", "gain_error_pct"])
+        offsets.append(found["offset_mv"])
+        gains.append(found["gain_error_pct"])
+    typical = read_figures(os.path.join(run, "spec", "func", "typ"), ["offset_mv", "gain_error_pct"])
+
+    # sequencer flow
+    flow = read_figures(os.path.join(run, "spec", "seq_flow", "typ"), ["route_violations", "setup_slack_ns", "hold_slack_ns"])
+    ready = row(values, "startup", CORNERS)
+    settle = row(values, "settling", CORNERS)
+    plate, active = block_area_estimate(root)
+    estimate = core_area + 1.3 * (plate + 2.5 * active)
+
+    return TEMPLATE.format(
+        label=label,
+        table="\n".join(table),
+        model="\n".join(model_lines),
+        offset_typ=typical["offset_mv"], gain_typ=typical["gain_error_pct"],
+        offset_sigma=statistics.stdev(offsets), offset_worst=max(offsets, key=abs),
+        gain_mean=statistics.mean(gains), gain_sigma=statistics.stdev(gains),
+        core_area=core_area, plate=plate, active=active, estimate=math.ceil(estimate / 1000) * 1000,
+        settle_worst=max(settle.values()), ready_worst=max(ready.values()),
+        route=int(flow["route_violations"]), setup=flow["setup_slack_ns"], hold=flow["hold_slack_ns"],
+        powerdown=row(values, "powerdown_current")["fast"], ibias_node=1000 * row(values, "powerdown_ibias")["fast"],
+    )
+
+
+TEMPLATE = """# snotrack datasheet
+
+Generated by `make datasheet` (scripts/datasheet.py) from {label}. Do not edit by hand.
+
+snotrack is a differential bootstrapped track-and-hold for the IHP SG13G2 process at 1.2 V. It subsamples a 50 to 150 MHz photoreceiver output at 20 MS/s, straight down to a low IF, for the chip's converter. Each side has a bootstrapped NMOS switch that samples onto a 0.6 pF MIM capacitor at its bottom plate. A flip-around hold stage on a folded-cascode OTA with switched-capacitor common-mode feedback drives the held sample to the converter. The block tracks while clk is high and samples on its falling edge. The sequencer snotrack_seq starts the block and tells the converter when its samples are good.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input around vdd/2, 0.8 Vpp differential full scale, from a 100 ohm differential source |
+| outp, outn | output | held output around vocm (vdd/2), for a 1 pF differential converter input |
+| clk | input | 20 MHz sampling clock with 100 ps edges, high for track |
+| en | input | high to run, low to park the phases in hold and turn the bias off |
+| ibias | input | 20 uA bias current into the block |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+| Sequencer port | Direction | Description |
+|---|---|---|
+| clk | input | the 20 MHz sampling clock |
+| rst_n | input | asynchronous reset, active low |
+| enable | input | request from the system |
+| en | output | to the track-and-hold, one cycle after enable |
+| valid | output | samples are good, 12 cycles (600 ns) after en |
+| frame | output | one cycle in every 32 samples while valid |
+
+en and valid fall as soon as enable falls, with no clock edge.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | 0 to 70 C |
+| process corners | typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 70 C), slow_cold (ss, 1.08 V, 0 C), fast (ff, 1.32 V, 0 C), with wcs passives at the slow corners and bcs at fast |
+| input common mode | vdd/2 within 0.1 V |
+| input signal | up to 0.8 Vpp differential, 50 to 150 MHz |
+| sampling clock | 20 MHz |
+| load | 1 pF differential (2 pF per side to vss in the benches) |
+
+## Electrical characteristics
+
+Every transistor figure comes from ngspice on the sampler core extracted from its layout, with the other blocks from their schematics and estimated wiring ("extracted core"). Minimum and maximum run over the four corners, or over the samples or conditions that the row names. Typical is the typ corner (27 C, or 70 C for noise).
+
+| Parameter | Limit | Min | Typ | Max | Unit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+{table}
+
+The model figures come from the model bench, which characterises the blocks at each corner, runs the real-number model in Icarus on the 141.875 MHz tone, and runs the transistor SFDR deck beside it:
+
+| Corner | Model SFDR (dBc) | Transistor SFDR (dBc) | Difference (dB) |
+|---|---|---|---|
+{model}
+
+## Offset and gain error
+
+The func bench fits a straight line through eight held levels from -FS to +FS. At typ the input-referred offset is {offset_typ:.3f} mV and the gain error {gain_typ:.3f}%. Over the five mismatch samples at typ the offset has a standard deviation of {offset_sigma:.3f} mV (worst {offset_worst:.3f} mV), and the gain error averages {gain_mean:.3f}% with a standard deviation of {gain_sigma:.3f}%. The gain error comes from the finite loop gain and the parasitic capacitance at the OTA input in the flip-around hold stage.
+
+## Timing
+
+The converter should sample the held output 22 ns after the falling clock edge. Settling to 0.1% of full scale takes at most {settle_worst:.1f} ns over the corners, and the next track phase starts 25 ns after the falling edge, so the sampling window runs from {settle_worst:.1f} to 25 ns after the falling edge. After en rises, the block is ready within {ready_worst:.0f} ns at the worst corner, from a cold power-up or after a long disable. The sequencer raises valid 600 ns after en.
+
+## Power-down
+
+With en low the phases park in hold and every bias branch is off. The supply current is {powerdown:.1f} uA at fast, 20 uA of it the bench current shunted to vss, and the ibias node sits at {ibias_node:.1f} mV.
+
+## Area
+
+The drawn core (two bootstrapped switches with Cb, Cs and the feedthrough replicas) is {core_area:.0f} um². The other blocks are not drawn yet. Their MIM plates take about {plate:.0f} um² and their transistors about {active:.0f} um² of gate and diffusion, so the whole block is estimated at {estimate:.0f} um² with wiring and spacing.
+
+## Sequencer
+
+The stock OpenROAD flow for ihp-sg13g2 places and routes snotrack_seq with a 50 ns clock at its slow and fast corners and a 5% derate. It finished with {route} routing violations, {setup:.3f} ns of worst setup slack and {hold:.3f} ns of worst hold slack.
+
+## Plots
+
+Output spectrum of the held output at 141.875 MHz, typ, extracted core (sfdr bench of the run above):
+
+![Output spectrum](datasheet_spectrum.png)
+
+SFDR against input frequency from 50 to 150 MHz, from the model at each corner (`make spectra`, doc/spectra.md):
+
+![SFDR against input frequency](spectra_typ.png)
+
+Track-mode gain against frequency at each corner (track_bw bench of the run above, 10 mV tones in one 20 ns window):
+
+![Track-mode gain](datasheet_track_gain.png)
+
+Hold settling of a full-scale step at each corner (settle bench of the run above), with the 0.1% band and the converter's sampling instant:
+
+![Hold settling](datasheet_settling.png)
+
+The drawn core:
+
+![Drawn core](layout.png)
+"""
+
+
+if __name__ == "__main__":
+    sys.exit(main())
