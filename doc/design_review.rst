@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, and the plan was fixed where a case failed. A
 second reading of the plan added cases 13 to 15, a reading of the first cut added cases 16
-to 22, and case 23 came with the drawn core. Each row below names the test or run that
+to 22, case 23 came with the drawn core, and cases 24 to 26 with the sequencer and the
+model. Each row below names the test or run that
 covers the case in this repository, or says that it is still open and where it will be
 covered. Benches are in ``benches/`` and rows in ``signoff/snotrack.toml`` and its locked
 limits.
@@ -92,7 +93,7 @@ limits.
      - en cannot fall without a clock edge, so a stopped clock leaves the bias on.
      - minor
      - valid and en drop at once when enable falls.
-     - Still open: the sequencer is not built yet (signoff/pending, sequencer).
+     - Case 25.
    * - 11
      - The input common-mode tolerance of 0.1 V is never simulated.
      - minor
@@ -123,8 +124,7 @@ limits.
        outputs leak towards vdd and the CMFB needs more cycles.
      - serious
      - ``startup`` runs both starts and reports the worse.
-     - Row startup. The valid counter and its check against ready_ns are not built yet
-       (signoff/pending, sequencer).
+     - Row startup, and case 24 for the valid counter.
    * - 15
      - Common-mode stability is shown only with 2 pF to ground per output, while the
        converter's 1 pF may sit across the outputs with no grounded load.
@@ -207,3 +207,28 @@ limits.
        by 1.3 fF.
      - Rows sfdr (hd2_dbc printed) and feedthrough on the extracted core at every corner,
        sfdr_mismatch over 5 samples.
+   * - 24
+     - valid must rise after the slower of the two starts (power-up, and enable after a
+       long disable), which read 497 ns at slow in an earlier run and 447 ns in the last
+       sign-off run before this count was set.
+     - serious
+     - valid rises 12 clock cycles (600 ns) after en, 103 ns past the slowest start seen.
+       The sequencer refuses a count above 16 cycles.
+     - Row startup holds ready_ns at every corner. Row logic_bench runs the sequencer's
+       testbench, which checks the valid delay against the count and against the 497 ns.
+   * - 25
+     - With the clock stopped, en could not fall, so the bias would stay on.
+     - minor
+     - enable low clears every register of the sequencer asynchronously and gates en,
+       valid and frame, so they fall with no clock edge.
+     - Row logic_bench: the testbench drops enable with the clock running, stopped low and
+       stopped high, and checks that en and valid fall within 1 ns. Row logic_reset reads
+       every output during and after reset.
+   * - 26
+     - The real-number model must agree with the transistors at every corner, while the
+       SFDR at slow comes from the static transfer of the hold stage and at the other
+       corners from the track path.
+     - serious
+     - The model takes the switch resistance, the track pole and the hold stage's static
+       transfer from short decks on the same netlist at the same corner.
+     - Row model_agreement at every corner; model_typ with the planted Cb fault.
