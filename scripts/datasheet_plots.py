@@ -24,6 +24,17 @@ class PlotError(Exception):
     pass
 
 
+def finish(figure, axes, out, legend=True):
+    """Grid, legend and layout, then write the PNG."""
+    if legend:
+        axes.legend()
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+    print(f"datasheet_plots: wrote {out}")
+
+
 def run_folder(top, bench, corner):
     folder = os.path.join(top, "spec", bench, corner)
     if not os.path.isdir(folder):
@@ -49,11 +60,7 @@ def output_spectrum(top, out):
     axes.set_ylabel("dBc")
     axes.set_ylim(-140, 5)
     axes.set_title("Held output, 141.875 MHz, 0.8 Vpp, typ")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
-    plt.close(figure)
-    print(f"datasheet_plots: wrote {out}")
+    finish(figure, axes, out, legend=False)
 
 
 def track_gain(top, out):
@@ -74,12 +81,7 @@ def track_gain(top, out):
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("gain against 50 MHz (dB)")
     axes.set_title("Track-mode gain, source to Cs")
-    axes.legend()
-    axes.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
-    plt.close(figure)
-    print(f"datasheet_plots: wrote {out}")
+    finish(figure, axes, out)
 
 
 def hold_settling(top, out):
@@ -103,12 +105,7 @@ def hold_settling(top, out):
     axes.set_xlabel("time after the falling clock edge (ns)")
     axes.set_ylabel("|error| (mV)")
     axes.set_title("Hold settling of a full-scale step")
-    axes.legend()
-    axes.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
-    plt.close(figure)
-    print(f"datasheet_plots: wrote {out}")
+    finish(figure, axes, out)
 
 
 def main(argv=None):
