@@ -87,26 +87,26 @@ Figures printed by each bench:
 
 ## Common mode
 
-`signoff sim build/crossings.toml func track_bw sfdr --corner slow_cold_cm_high,slow_cold_cm_low,fast_cm_high,fast_cm_low` exited 1.
+`signoff sim build/crossings.toml func track_bw sfdr --corner slow_cold_cm_high,slow_cold_cm_low,fast_cm_high,fast_cm_low` exited 0.
 
 | Row | Limit | slow_cold_cm_high | slow_cold_cm_low | fast_cm_high | fast_cm_low | signoff's verdict on the worst |
 |---|---|---|---|---|---|---|
+| function_typ | at most 1 | 0.437 %FS | 0.418112 %FS | 0.3822 %FS | 0.362713 %FS | met on the schematic |
+| function | at most 1 | 0.437 %FS | 0.418112 %FS | 0.3822 %FS | 0.362713 %FS | met on the schematic |
 | sfdr | at least 58 | 89.811 dBc | 93.928 dBc | 86.292 dBc | 89.211 dBc | met on the schematic |
-| bandwidth | at least 500 | 886.158 MHz | 908.501 MHz | 1838.07 MHz | 1881.82 MHz | met on the schematic |
+| bandwidth | at least 500 | 886.262 MHz | 908.598 MHz | 1838.07 MHz | 1881.82 MHz | met on the schematic |
 | sfdr_stretch | at least 64 | 89.811 dBc | 93.928 dBc | 86.292 dBc | 89.211 dBc | met on the schematic |
+| common_mode_func | at most 10 | 4.4116 mV | 3.86675 mV | 0.9033 mV | 2.68145 mV | met on the schematic |
 | common_mode_sfdr | at most 10 | 4.3568 mV | 3.86795 mV | 0.7491 mV | 2.84135 mV | met on the schematic |
-| function_typ |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
-| function |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
-| common_mode_func |  | no value | no value | no value | no value | not measured, 1 of 4 runs gave no value: at slow_cold_cm_high |
 
 Rows that set conditions of their own ran at each corner with those conditions:
 
 | Row | Limit | Corner and conditions | Value | signoff's verdict on the worst |
 |---|---|---|---|---|
-| common_mode_input_low | at most 10 | slow_cold_cm_high input_cm_shift=-0.1 | 1.1106 mV | met on the schematic |
-| common_mode_input_low | at most 10 | slow_cold_cm_low input_cm_shift=-0.1 | 1.1106 mV | met on the schematic |
-| common_mode_input_low | at most 10 | fast_cm_high input_cm_shift=-0.1 | 2.6795 mV | met on the schematic |
-| common_mode_input_low | at most 10 | fast_cm_low input_cm_shift=-0.1 | 2.6795 mV | met on the schematic |
+| common_mode_input_low | at most 10 | slow_cold_cm_high input_cm_shift=-0.1 | 3.86675 mV | met on the schematic |
+| common_mode_input_low | at most 10 | slow_cold_cm_low input_cm_shift=-0.1 | 3.86675 mV | met on the schematic |
+| common_mode_input_low | at most 10 | fast_cm_high input_cm_shift=-0.1 | 2.68145 mV | met on the schematic |
+| common_mode_input_low | at most 10 | fast_cm_low input_cm_shift=-0.1 | 2.68145 mV | met on the schematic |
 | sfdr_input_high | at least 58 | slow_cold_cm_high input_cm_shift=0.1 | 89.811 dBc | met on the schematic |
 | sfdr_input_high | at least 58 | slow_cold_cm_low input_cm_shift=0.1 | 89.811 dBc | met on the schematic |
 | sfdr_input_high | at least 58 | fast_cm_high input_cm_shift=0.1 | 86.292 dBc | met on the schematic |
@@ -116,12 +116,12 @@ Figures printed by each bench:
 
 | Bench | Corner | Figures |
 |---|---|---|
-| func | slow_cold_cm_high | error_pct 0 |
-| func | slow_cold_cm_low | cm_error_mv 1.1106, error_pct 0.417738, gain_error_pct -0.783668, offset_mv -0.187646 |
-| func | fast_cm_high | cm_error_mv 0.905, error_pct 0.3822, gain_error_pct -0.706454, offset_mv 0.218888 |
-| func | fast_cm_low | cm_error_mv 2.6795, error_pct 0.362713, gain_error_pct -0.668541, offset_mv -0.217259 |
-| track_bw | slow_cold_cm_high | bw_mhz 886.158 |
-| track_bw | slow_cold_cm_low | bw_mhz 908.501 |
+| func | slow_cold_cm_high | cm_error_mv 4.4116, error_pct 0.437, gain_error_pct -0.813234, offset_mv 0.237059 |
+| func | slow_cold_cm_low | cm_error_mv 3.86675, error_pct 0.418112, gain_error_pct -0.785752, offset_mv -0.184749 |
+| func | fast_cm_high | cm_error_mv 0.9033, error_pct 0.3822, gain_error_pct -0.706454, offset_mv 0.218888 |
+| func | fast_cm_low | cm_error_mv 2.68145, error_pct 0.362713, gain_error_pct -0.668541, offset_mv -0.217259 |
+| track_bw | slow_cold_cm_high | bw_mhz 886.262 |
+| track_bw | slow_cold_cm_low | bw_mhz 908.598 |
 | track_bw | fast_cm_high | bw_mhz 1838.07 |
 | track_bw | fast_cm_low | bw_mhz 1881.82 |
 | sfdr | slow_cold_cm_high | cm_error_mv 4.3568, sfdr_dbc 89.811, hd2_dbc -89.811, hd3_dbc -90.813, sampled_sfdr_dbc 90.723, sampled_hd2_dbc -90.723, sampled_hd3_dbc -92.406 |

@@ -44,7 +44,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The OTA input pair saw 1.51 to 1.72 V when en rose in the low half of the clock** (vstress at fast, en at 282, 290 and 297 ns). The enable latch lets the first track start at the next rising clk edge, so the first hold came 30 to 45 ns after en. vbpc is parked at vdd while disabled and was pulled down by 10 uA into about 2 pF of cascode gates, and the vbp diode cannot conduct until its cascode gate has fallen, so the bias lines needed about 100 ns. The tail then sat at vdd while the x nodes went below ground. Every bias branch now runs at four times the bench current with the same densities, which costs about 0.25 mW, and the lines settle within about 35 ns. The worst device over four enable phases is 1.361 V at fast.
 - **SFDR was 65.8 dBc at slow, third-harmonic limited and flat with input frequency** (sfdr at slow). The charge frozen on the x nodes had an HD3 of -81.6 dBc, so the hold stage made the distortion. At 1.08 V and 70 C the OTA had a DC gain of 150 at the centre and only 68 at ±0.4 V of differential output, because the fold nodes sat at 0.26 V and the PMOS sources left their cascodes about 0.1 V at the ends of the 0.34 to 0.74 V swing. The fold nodes were lowered to about 0.23 V and vbpc raised by 80 mV through the bias diodes, and the NMOS cascodes were doubled to 256 um. A DC sweep of the hold stage now predicts -79 dBc of static HD3 at slow. The SFDR is 73.2 dBc at slow and 73.4 dBc at the fast-hot-low crossing (ff, 1.08 V, 70 C, bcs passives).
 - **The new bias levels moved the output common mode by about 3 mV at every corner** (func at typ, 2.8 mV off at the first measured sample against 0.1 mV before). In a DC sweep the OTA needed cmc 3.9 mV above vbcm at typ. A replica cascode at the density of the OTA cascodes made it worse (11.8 mV) and was not kept. The cmc-steered sinks now have 4 um fingers, equal to those of their replica, which leaves cmc within 0.5 mV of vbcm at typ and the first sample 1.4 mV off.
-- **The output common mode was 10.4 mV off at slow_cold with the input common mode at vdd/2 - 0.1 V** (make crossings: func 10.42 mV, sfdr 10.32 mV at the first measured sample, against 10 mV; +1.5 mV at vdd/2 + 0.1 V). In hold, x sits at vcmi plus the output common mode less the held input common mode, so a low input lifts x by 0.1 V, the OTA tail nears the edge of saturation at 1.08 V, and the fold nodes lose current. The output common mode moves by that current over the gm of the cmc-steered sinks. A DC sweep of the OTA against its input common mode (x from 0.1 to 0.32 V, slow_cold) read 0.3 to -11.5 mV of cmc against vbcm. The cmc-steered sinks now carry about two fifths of the fold current (17 fingers of 4.12 um, from 10 of 4 um) and the fold sinks ten fingers (from 14), which halves that slope and centres it between slow_cold and fast: 1.3 to -5.2 mV over the same sweep. func at slow_cold with vdd/2 - 0.1 V now reads 1.1 mV; noise at slow and 70 C moved from 170.9 to 171.4 uVrms. A row of the project's own (common_mode_input_low) keeps that case.
+- **The output common mode was 10.4 mV off at slow_cold with the input common mode at vdd/2 - 0.1 V** (make crossings: func 10.42 mV, sfdr 10.32 mV at the first measured sample, against 10 mV; +1.5 mV at vdd/2 + 0.1 V). In hold, x sits at vcmi plus the output common mode less the held input common mode, so a low input lifts x by 0.1 V, the OTA tail nears the edge of saturation at 1.08 V, and the fold nodes lose current. The output common mode moves by that current over the gm of the cmc-steered sinks. A DC sweep of the OTA against its input common mode (x from 0.1 to 0.32 V, slow_cold) read 0.3 to -11.5 mV of cmc against vbcm. The cmc-steered sinks now carry about two fifths of the fold current (17 fingers of 4.12 um, from 10 of 4 um) and the fold sinks ten fingers (from 14), which halves that slope and centres it between slow_cold and fast: 1.3 to -5.2 mV over the same sweep. func at slow_cold with vdd/2 - 0.1 V now reads 1.1 mV (3.9 mV once the shift is ramped in after the operating point, as the next note under Benches describes); noise at slow and 70 C moved from 170.9 to 171.4 uVrms. A row of the project's own (common_mode_input_low) keeps that case.
 
 ## Layout
 
@@ -77,7 +77,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The start-up record ran to 1500 ns,** although the start-up limit is 1000 ns. The record now ends at 1150 ns, one sample past the limit from either start, so a start-up over the limit still leaves no figure. The slow corner reads 497 ns as before.
 - **The aperture bench took 4.8 CPU-minutes a mismatch sample** (500 ns of two instances at a 20 ps step, four warm-up cycles). Its clock now starts low, so the operating point is the hold state with the enable latch open and every bootstrap capacitor charged, and one warm-up cycle replaces four. The step limit is 40 ps, because the skew is a difference between two instances on one time grid. The six held samples are unchanged. Seeds 1, 2, 3 and 7 at typ read -2.362, -1.832, -0.199 and -0.515 ps before and -2.364, -1.840, -0.186 and -0.515 ps after. A sample costs 1.6 to 2.5 CPU-minutes with the load of the machine, against 4.8 before (seed 7 took 321 s before and 141 s after, run side by side).
 - **The output common mode of aperture sample 7 is not settled at the first measured sample** (aperture at typ, schematic core). Started in hold, it reads 10.3 mV there and 13.3 mV at the sixth sample. The earlier bench, started with clk high, read 8.6 mV after four warm-up cycles and 10.7 mV at its sixth sample. The drift comes from the hold stage under mismatch. With the extracted core in the sign-off run, the ten samples stay within 8.1 mV, so the row common_mode_aperture holds, with little margin, and the drift is not mended.
-- **The sfdr bench found no operating point at slow_cold with the input common mode at vdd/2 + 0.1 V** (make crossings): gmin stepping, source stepping and the transient fallback all failed, with gmin, source-step and iteration counts raised too, and with the tone written as a B source as in func. The tone now starts at vdd/2 and the shift is added by a 20 ns ramp, so the operating point is the one solved at every corner, and the shift has settled 200 ns before the first sample. The case then reads 90.0 dBc and 4.3 mV of common-mode error, and a row of the project's own (sfdr_input_high) keeps it.
+- **The sfdr bench found no operating point at slow_cold with the input common mode at vdd/2 + 0.1 V** (make crossings): gmin stepping, source stepping and the transient fallback all failed, with gmin, source-step and iteration counts raised too, and with the tone written as a B source as in func. After the OTA change func lost its operating point there as well. The bench fixture now adds the shift to the source through a 20 ns ramp, so every operating point is solved at vdd/2, and no bench measures before 60 ns. In the crossings run the case reads 89.8 dBc and 4.4 mV of common-mode error in sfdr, and 0.44 %FS in func. A row of the project's own (sfdr_input_high) keeps it.
 - **Start-up, stress and settling ran at step limits finer than their figures need** (sign-off cost 207.6 CPU-minutes). Against the old limits at one corner each: startup at 200 ps gave the same ready time as at 50 ps (347.05 ns at typ) with 45% of the time points; vstress at 50 ps the same worst device and value as at 20 ps (1.3788 V at fast) in half the time; settle at 50 ps 10.783 ns against 10.784 ns at 20 ps (typ) in half the time; feedthrough at 50 ps -93.039 dB against -93.045 dB at 20 ps (fast) in 55% of the time; aperture at 80 ps skews within 0.002 ps of those at 40 ps on seeds 1 to 3 (typ) in 70% of the time; func at 100 ps 0.4063 %FS as at 50 ps (typ) in 70% of the time.
 - **The SFDR run took 6 to 8.5 minutes on the extracted core** (sign-off run, eight runs sharing 8 cores), against the 5-minute aim. The 40 ps step limit bound most steps (63000 time points over 1800 ns), and the device evaluation took 88% of the time, so the time goes with the number of Newton iterations. An 80 ps limit with reltol=3e-4 gave 88.56, 77.95 and 90.86 dBc at typ, slow and slow_cold against 88.55, 78.13 and 91.19 dBc at 40 ps and reltol=1e-4, with 36000 time points, in about 60% of the time (290 to 330 s against 509 s at slow_cold, six runs sharing the machine). 80 against 40 ps at reltol=1e-4 moved the SFDR by 0.12 dB at typ and 0.22 dB at slow_cold. reltol=1e-3 moved it by 1.5 dB at typ and was not kept.
 - **signoff refused the row common_mode_input_low** ("the deck of bench func never uses {input_cm_shift}"), although the B sources of func read {vdd/2 + input_cm_shift}. signoff reads an expression after "=" only up to its first space. The B sources of func, settle and track_bw now write it without spaces.
