@@ -7,10 +7,14 @@ import os
 import sys
 
 
-def run_seconds(folder):
-    """Wall time of one single-threaded ngspice run, from its command file to its last log line."""
-    start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
-    end = os.path.getmtime(os.path.join(folder, "run.log"))
+# Benches that run on more than one thread. The sequencer's flow runs with NUM_CORES=2.
+THREADS = {"seq_flow": 2}
+
+
+def run_seconds(folder, log):
+    """Wall time of one run, from its command file to its last log line."""
+    start = os.path.getmtime(os.path.join(folder, f"{log}.cmd"))
+    end = os.path.getmtime(os.path.join(folder, log))
     return max(0.0, end - start)
 
 
@@ -26,13 +30,19 @@ def main():
             print(f"no run folder {top}", file=sys.stderr)
             return 1
         for root, _, files in os.walk(top):
+            # take ngspice decks and command benches, which run their own simulations or flows
             if "run.log" in files and "run.log.cmd" in files and "ngspice" in open(os.path.join(root, "run.log.cmd")).read():
-                parts = os.path.relpath(root, top).split(os.sep)
-                bench = parts[parts.index("spec") + 1] if "spec" in parts else parts[0]
-                kind = "fault " if "fault" in root else ""
-                entry = per_bench[f"{os.path.basename(top)} {kind}{bench}"]
-                entry[0] += 1
-                entry[1] += run_seconds(root)
+                log = "run.log"
+            elif "command.log" in files and "command.log.cmd" in files:
+                log = "command.log"
+            else:
+                continue
+            parts = os.path.relpath(root, top).split(os.sep)
+            bench = parts[parts.index("spec") + 1] if "spec" in parts else parts[0]
+            kind = "fault " if "fault" in root else ""
+            entry = per_bench[f"{os.path.basename(top)} {kind}{bench}"]
+            entry[0] += 1
+            entry[1] += run_seconds(root, log) * THREADS.get(bench, 1)
     if not per_bench:
         print("no simulation runs found", file=sys.stderr)
         return 1
