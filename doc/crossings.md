@@ -30,20 +30,20 @@ Each block's shortest bench, and sfdr, ran once at corners that the specificatio
 
 | Row | Limit | fast_hot_low | slow_bcs | fast_wcs | signoff's verdict on the worst |
 |---|---|---|---|---|---|
-| function_typ | at most 1 | 0.548825 %FS | 0.531638 %FS | 0.329062 %FS | met on the schematic |
-| function | at most 1 | 0.548825 %FS | 0.531638 %FS | 0.329062 %FS | met on the schematic |
+| function_typ | at most 1 | 0.548713 %FS | 0.531663 %FS | 0.32895 %FS | met on the schematic |
+| function | at most 1 | 0.548713 %FS | 0.531663 %FS | 0.32895 %FS | met on the schematic |
 | sfdr | at least 58 | 74.117 dBc | 79.034 dBc | 88.823 dBc | met on the schematic |
 | bandwidth | at least 500 | 1439.66 MHz | 1257.79 MHz | 1571.96 MHz | met on the schematic |
 | settling | at most 22 | 10.6161 ns | 11.5363 ns | 10.3397 ns | met on the schematic |
-| feedthrough | at most -55 | -91.412 dB | -98.3117 dB | -94.0055 dB | met on the schematic |
+| feedthrough | at most -55 | -91.4119 dB | -98.3125 dB | -94.0056 dB | met on the schematic |
 | stability_dm | at least 60 | 84.9489 deg | 83.664 deg | 85.6945 deg | met on the schematic |
 | stability_cm | at least 45 | 87.0911 deg | 87.1437 deg | 85.9591 deg | met on the schematic |
 | startup | at most 1000 | 347.05 ns | 347.05 ns | 397.05 ns | met on the schematic |
 | sfdr_stretch | at least 64 | 74.117 dBc | 79.034 dBc | 88.823 dBc | met on the schematic |
-| common_mode_func | at most 10 | 3.7182 mV | 1.08885 mV | 0.70575 mV | met on the schematic |
+| common_mode_func | at most 10 | 3.71275 mV | 1.08795 mV | 0.71735 mV | met on the schematic |
 | common_mode_sfdr | at most 10 | 3.97125 mV | 1.24615 mV | 0.5857 mV | met on the schematic |
-| common_mode_settle | at most 10 | 2.8118 mV | 2.8722 mV | 0.38865 mV | met on the schematic |
-| common_mode_feedthrough | at most 10 | 4.0511 mV | 1.24495 mV | 0.5707 mV | met on the schematic |
+| common_mode_settle | at most 10 | 2.81185 mV | 2.87215 mV | 0.3887 mV | met on the schematic |
+| common_mode_feedthrough | at most 10 | 4.051 mV | 1.2371 mV | 0.5691 mV | met on the schematic |
 | loop_operating_point_cm | at most 5 | 0.0448171 mV | 0.119619 mV | 0.275898 mV | met on the schematic |
 | loop_operating_point_x | at most 5 | 0.123782 mV | 0.015448 mV | 0.0854946 mV | met on the schematic |
 | loop_operating_point_gate | at most 50 | 6.46739e-08 mV | 6.57937e-08 mV | 9.58663e-07 mV | met on the schematic |
@@ -52,9 +52,9 @@ Rows that set conditions of their own ran at each corner with those conditions:
 
 | Row | Limit | Corner and conditions | Value | signoff's verdict on the worst |
 |---|---|---|---|---|
-| common_mode_input_low | at most 10 | fast_hot_low input_cm_shift=-0.1 | 6.51855 mV | met on the schematic |
-| common_mode_input_low | at most 10 | slow_bcs input_cm_shift=-0.1 | 5.8129 mV | met on the schematic |
-| common_mode_input_low | at most 10 | fast_wcs input_cm_shift=-0.1 | 1.2746 mV | met on the schematic |
+| common_mode_input_low | at most 10 | fast_hot_low input_cm_shift=-0.1 | 6.51525 mV | met on the schematic |
+| common_mode_input_low | at most 10 | slow_bcs input_cm_shift=-0.1 | 5.80565 mV | met on the schematic |
+| common_mode_input_low | at most 10 | fast_wcs input_cm_shift=-0.1 | 1.27825 mV | met on the schematic |
 | sfdr_input_high | at least 58 | fast_hot_low input_cm_shift=0.1 | 71.378 dBc | met on the schematic |
 | sfdr_input_high | at least 58 | slow_bcs input_cm_shift=0.1 | 78.265 dBc | met on the schematic |
 | sfdr_input_high | at least 58 | fast_wcs input_cm_shift=0.1 | 85.573 dBc | met on the schematic |
@@ -63,18 +63,18 @@ Figures printed by each bench:
 
 | Bench | Corner | Figures |
 |---|---|---|
-| func | fast_hot_low | cm_error_mv 3.7182, error_pct 0.548825 |
-| func | slow_bcs | cm_error_mv 1.08885, error_pct 0.531638 |
-| func | fast_wcs | cm_error_mv 0.70575, error_pct 0.329062 |
+| func | fast_hot_low | cm_error_mv 3.71275, error_pct 0.548713, gain_error_pct -1.06678, offset_mv 0.0207514 |
+| func | slow_bcs | cm_error_mv 1.08795, error_pct 0.531663, gain_error_pct -1.04125, offset_mv 0.0395518 |
+| func | fast_wcs | cm_error_mv 0.71735, error_pct 0.32895, gain_error_pct -0.651767, offset_mv -0.0129091 |
 | track_bw | fast_hot_low | bw_mhz 1439.66 |
 | track_bw | slow_bcs | bw_mhz 1257.79 |
 | track_bw | fast_wcs | bw_mhz 1571.96 |
-| settle | fast_hot_low | cm_error_mv 2.8118, settle_ns 10.6161 |
-| settle | slow_bcs | cm_error_mv 2.8722, settle_ns 11.5363 |
-| settle | fast_wcs | cm_error_mv 0.38865, settle_ns 10.3397 |
-| feedthrough | fast_hot_low | cm_error_mv 4.0511, ft_db -91.412 |
-| feedthrough | slow_bcs | cm_error_mv 1.24495, ft_db -98.3117 |
-| feedthrough | fast_wcs | cm_error_mv 0.5707, ft_db -94.0055 |
+| settle | fast_hot_low | cm_error_mv 2.81185, settle_ns 10.6161 |
+| settle | slow_bcs | cm_error_mv 2.87215, settle_ns 11.5363 |
+| settle | fast_wcs | cm_error_mv 0.3887, settle_ns 10.3397 |
+| feedthrough | fast_hot_low | cm_error_mv 4.051, ft_db -91.4119 |
+| feedthrough | slow_bcs | cm_error_mv 1.2371, ft_db -98.3125 |
+| feedthrough | fast_wcs | cm_error_mv 0.5691, ft_db -94.0056 |
 | loop | fast_hot_low | op_cm_mv 0.0448171, op_x_mv 0.123782, op_gate_mv 6.46739E-08, pm_dm_deg 84.9489, pm_cm_deg 87.0911 |
 | loop | slow_bcs | op_cm_mv 0.119619, op_x_mv 0.015448, op_gate_mv 6.57937E-08, pm_dm_deg 83.664, pm_cm_deg 87.1437 |
 | loop | fast_wcs | op_cm_mv 0.275898, op_x_mv 0.0854946, op_gate_mv 9.58663E-07, pm_dm_deg 85.6945, pm_cm_deg 85.9591 |
