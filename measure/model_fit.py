@@ -1,0 +1,167 @@
+"""Model parameters from characterisation runs"""
+
+import math
+import re
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+class MeasurementError(Exception):
+    pass
+
+
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+def read_values(text, names):
+    """The last 'name = number' of each name in an ngspice log. A missing or unreadable name fails."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            found[match[1].lower()] = match[2]
+    values = {}
+    for name in names:
+        if name.lower() not in found:
+            raise MeasurementError(f"no value for {name}")
+        try:
+            number = float(found[name.lower()])
+        except ValueError:
+            raise MeasurementError(f"{name} = {found[name.lower()]} is not a number") from None
+        if not math.isfinite(number):
+            raise MeasurementError(f"{name} is not finite")
+        values[name] = number
+    return values
+
+
+def read_columns(path, count):
+    """A wrdata file with a header row and count columns of numbers."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError:
+        raise MeasurementError(f"no data file {path}") from None
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != count:
+            raise MeasurementError(f"{path}:{number}: expected {count} columns, got {line!r}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line!r}") from None
+    data = np.array(rows)
+    if len(data) < 2 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: fewer than two rows, or a value that is not finite")
+    return data
+
+
+def difference_resistance(plus, minus, current):
+    """Resistance from the voltage across a path at +current and at -current."""
+    if current <= 0:
+        raise MeasurementError("the test current must be positive")
+    return (np.asarray(plus) - np.asarray(minus)) / (2.0 * current)
+
+
+def fit_polynomial(levels, values, degree):
+    """Coefficients c0, c1, ... of values against levels, lowest order first."""
+    levels = np.asarray(levels, dtype=float)
+    if len(levels) <= degree or len(set(levels.round(12))) <= degree:
+        raise MeasurementError(f"{len(levels)} points cannot fix a polynomial of degree {degree}")
+    return list(np.polynomial.polynomial.polyfit(levels, np.asarray(values, dtype=float), degree))
+
+
+def lag_time_constant(across_sin, across_cos, source_sin, source_cos, frequency):
+    """Single-pole time constant from the phase lag of the response against the source, both as
+    integrals against sin and cos over whole periods."""
+    response = complex(across_sin, across_cos) / complex(source_sin, source_cos)
+    if abs(response) == 0:
+        raise MeasurementError("the response holds no tone")
+    lag = -math.atan2(response.imag, response.real)
+    if not 0 < lag < math.pi / 2:
+        raise MeasurementError(f"a phase lag of {math.degrees(lag):.2f} deg is no single pole")
+    return math.tan(lag) / (2 * math.pi * frequency)
+
+
+def tone_phasor(time, signal, frequency, periods):
+    """Complex amplitude of a tone over whole periods from the first point of a record, read from
+    the record by linear interpolation on a grid of 1000 points a period."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if periods < 1 or len(time) < 8 or time[-1] < time[0] + periods / frequency * (1 - 1e-9):
+        raise MeasurementError(f"the record is shorter than {periods} periods of {frequency:.6g} Hz")
+    grid = time[0] + np.arange(int(1000 * periods)) / (1000 * frequency)
+    values = np.interp(grid, time, signal)
+    omega = 2 * math.pi * frequency
+    return complex(2 * np.mean(values * np.sin(omega * grid)), 2 * np.mean(values * np.cos(omega * grid)))
+
+
+def delay_polynomial(time, level, response, degree):
+    """Coefficients of tau(level) in tau dy/dt = level - y, lowest order first, fitted by least
+    squares to the integral of the equation between consecutive points. An offset and a gain
+    term (level - y = c + g y + tau dy/dt) take up what a single pole does not describe of the
+    linear response, so that its error at the tone does not leak into the higher terms; both
+    are fitted and dropped."""
+    time, level, response = (np.asarray(array, dtype=float) for array in (time, level, response))
+    if len(time) < 10 * (degree + 3):
+        raise MeasurementError(f"{len(time)} points are too few to fit a delay of degree {degree}")
+    step = np.diff(time)
+    if np.any(step <= 0):
+        raise MeasurementError("time must rise")
+    error = 0.5 * step * ((level - response)[1:] + (level - response)[:-1])
+    change = np.diff(response)
+    columns = [step, 0.5 * step * (response[1:] + response[:-1])]
+    columns += [0.5 * (level[1:] ** power + level[:-1] ** power) * change for power in range(degree + 1)]
+    solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), error, rcond=None)
+    if rank < degree + 3:
+        raise MeasurementError("the record does not fix the delay polynomial")
+    return list(solution[2:])
+
+
+def closed_loop(drive, output, beta):
+    """Flip-around hold transfer from an open-loop sweep of the amplifier: with the x nodes at
+    -drive (differential) and beta the feedback factor, the held level is output + drive/beta."""
+    if not 0 < beta <= 1:
+        raise MeasurementError(f"feedback factor {beta} is outside (0, 1]")
+    drive, output = np.asarray(drive, dtype=float), np.asarray(output, dtype=float)
+    return output + drive / beta, output
+
+
+def hold_polynomial(held, output, span, degree=5):
+    """Output against the held level over +-span, as offset, gain and the higher terms of the
+    held-level polynomial (output = offset + h + k2 h^2 + ..., h = gain * held level)."""
+    held, unique = np.unique(np.asarray(held, dtype=float), return_index=True)
+    output = np.asarray(output, dtype=float)[unique]
+    inside = np.abs(held) <= span
+    if np.count_nonzero(inside) <= degree + 2:
+        raise MeasurementError(f"the sweep covers too little of +-{span} V of held level")
+    if held[inside].min() > -0.9 * span or held[inside].max() < 0.9 * span:
+        raise MeasurementError(f"the sweep reaches only {held[inside].min():.3f} to {held[inside].max():.3f} V")
+    if np.any(np.diff(output[inside]) <= 0):
+        raise MeasurementError("the hold transfer does not rise monotonically")
+    coefficients = np.polynomial.polynomial.polyfit(held[inside], output[inside], degree)
+    offset, gain = coefficients[0], coefficients[1]
+    if gain <= 0:
+        raise MeasurementError("the hold transfer has no positive gain")
+    higher = [coefficients[power] / gain ** power for power in range(2, degree + 1)]
+    return offset, gain, higher
+
+
+def three_db_frequency(frequencies, magnitudes):
+    """First fall of the magnitude 3 dB below its first point, interpolated in log frequency."""
+    frequencies, magnitudes = np.asarray(frequencies, dtype=float), np.asarray(magnitudes, dtype=float)
+    relative = 20 * np.log10(magnitudes / magnitudes[0])
+    for index in range(1, len(relative)):
+        if relative[index] < -3.0103:
+            low, high = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            fraction = (-3.0103 - relative[index - 1]) / (relative[index] - relative[index - 1])
+            return 10 ** (low + (high - low) * fraction)
+    raise MeasurementError("the response stays within 3 dB over the sweep")
+
+
+def sampled_noise(temperature_c, capacitance, beta):
+    """Differential kT/C noise frozen on both sampling capacitors, referred to the input."""
+    if capacitance <= 0 or not 0 < beta <= 1:
+        raise MeasurementError("the sampled noise needs a positive capacitance and a feedback factor in (0, 1]")
+    return math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / (beta * capacitance))
