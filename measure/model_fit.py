@@ -58,13 +58,6 @@ def read_columns(path, count):
     return data
 
 
-def difference_resistance(plus, minus, current):
-    """Resistance from the voltage across a path at +current and at -current."""
-    if current <= 0:
-        raise MeasurementError("the test current must be positive")
-    return (np.asarray(plus) - np.asarray(minus)) / (2.0 * current)
-
-
 def fit_polynomial(levels, values, degree):
     """Coefficients c0, c1, ... of values against levels, lowest order first."""
     levels = np.asarray(levels, dtype=float)
@@ -73,36 +66,12 @@ def fit_polynomial(levels, values, degree):
     return list(np.polynomial.polynomial.polyfit(levels, np.asarray(values, dtype=float), degree))
 
 
-def lag_time_constant(across_sin, across_cos, source_sin, source_cos, frequency):
-    """Single-pole time constant from the phase lag of the response against the source, both as
-    integrals against sin and cos over whole periods."""
-    response = complex(across_sin, across_cos) / complex(source_sin, source_cos)
-    if abs(response) == 0:
-        raise MeasurementError("the response holds no tone")
-    lag = -math.atan2(response.imag, response.real)
-    if not 0 < lag < math.pi / 2:
-        raise MeasurementError(f"a phase lag of {math.degrees(lag):.2f} deg is no single pole")
-    return math.tan(lag) / (2 * math.pi * frequency)
-
-
-def tone_phasor(time, signal, frequency, periods):
-    """Complex amplitude of a tone over whole periods from the first point of a record, read from
-    the record by linear interpolation on a grid of 1000 points a period."""
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    if periods < 1 or len(time) < 8 or time[-1] < time[0] + periods / frequency * (1 - 1e-9):
-        raise MeasurementError(f"the record is shorter than {periods} periods of {frequency:.6g} Hz")
-    grid = time[0] + np.arange(int(1000 * periods)) / (1000 * frequency)
-    values = np.interp(grid, time, signal)
-    omega = 2 * math.pi * frequency
-    return complex(2 * np.mean(values * np.sin(omega * grid)), 2 * np.mean(values * np.cos(omega * grid)))
-
-
 def delay_polynomial(time, level, response, degree):
     """Coefficients of tau(level) in tau dy/dt = level - y, lowest order first, fitted by least
     squares to the integral of the equation between consecutive points. An offset and a gain
-    term (level - y = c + g y + tau dy/dt) take up what a single pole does not describe of the
-    linear response, so that its error at the tone does not leak into the higher terms; both
-    are fitted and dropped."""
+    term (level - y = c + g y + tau dy/dt) take up what one pole does not describe of the linear
+    response, so that its error at the tone does not leak into the higher terms. Both are
+    fitted and dropped."""
     time, level, response = (np.asarray(array, dtype=float) for array in (time, level, response))
     if len(time) < 10 * (degree + 3):
         raise MeasurementError(f"{len(time)} points are too few to fit a delay of degree {degree}")
@@ -116,7 +85,10 @@ def delay_polynomial(time, level, response, degree):
     solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), error, rcond=None)
     if rank < degree + 3:
         raise MeasurementError("the record does not fix the delay polynomial")
-    return list(solution[2:])
+    tau = list(solution[2:])
+    if not 0 < tau[0] < 1e-9:
+        raise MeasurementError(f"a time constant of {tau[0] * 1e12:.1f} ps is no track pole")
+    return tau
 
 
 def closed_loop(drive, output, beta):

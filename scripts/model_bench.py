@@ -23,7 +23,6 @@ from model_fit import MeasurementError  # noqa: E402
 PERIOD = 50e-9
 TONE_HZ = 141.875e6
 AMPLITUDE = 0.4
-TEST_CURRENT = 0.5e-3
 HOLD_SPAN = 0.45
 DRIVE_SPAN = 8e-3
 SPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -102,37 +101,16 @@ def run_spice(corner, name, lines, budget):
     return text, cpu
 
 
-# Track path: switch resistance against level, track pole, aperture
+# Track path: pole against level, aperture
 
 def track_start(phase):
     return 25e-9 + phase * PERIOD
 
 
-def pwl(points):
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-
-
-def pulse_train(windows, level, ramp=0.2e-9):
-    """Current windows (start, stop, sign), back to back where one ends as the next starts."""
-    points = [(0.0, 0.0)]
-    for index, (start, stop, sign) in enumerate(windows):
-        if start > points[-1][0] + ramp:
-            points.append((start, 0.0))
-        points += [(start + ramp, sign * level), (stop - ramp, sign * level)]
-        if index + 1 == len(windows) or windows[index + 1][0] > stop:
-            points.append((stop, 0.0))
-    return pwl(points)
-
-
 def track_deck(corner):
-    """Track phase 0 settles the phases, phase 1 tracks a full-scale tone, and phase 2 holds
-    level 0 with a test current into both a nodes, positive and then negative. Both are read in
-    the last 8 ns of their track phase, because at slow_cold S1 turns on only about 15 ns into it."""
-    tone_start = track_start(1)
-    level_start = track_start(2)
-    current_windows = [(level_start + 17e-9, level_start + 21e-9, 1), (level_start + 21e-9, level_start + 24.8e-9, -1)]
-    stop = track_start(2) + 25.5e-9
-
+    """Track phase 0 settles the phases, and phase 1 tracks a full-scale tone. It is read in the last
+    period before the falling clock edge, because at slow_cold S1 turns on only about 15 ns into track."""
+    stop = track_start(1) + 25.5e-9
     lines = deck_start(corner, f"Track path at {corner.name}")
     lines += [
         ".option method=gear reltol=1e-5 vntol=1e-8 trtol=1",
@@ -142,10 +120,8 @@ def track_deck(corner):
         "vclock clocksource 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)",
         "rclock clocksource clk 50",
         "xclkgen clk en phi1 phi1b phi1e phi2 phi2b vdd 0 snotrack_clkgen",
-        f"btone tone 0 v = (time > {tone_start + 2e-9:.6g} && time < {tone_start + 24.5e-9:.6g}) ? "
-        f"{AMPLITUDE}*sin({2 * math.pi * TONE_HZ:.8g}*(time - {tone_start:.6g})) : 0",
-        "binput_p sourcep 0 v = {vdd/2} + v(tone)/2",
-        "binput_n sourcen 0 v = {vdd/2} - v(tone)/2",
+        f"vtone_p sourcep 0 sin({{vdd/2}} {AMPLITUDE / 2} {TONE_HZ:.8g} {track_start(1):.6g} 0 0)",
+        f"vtone_n sourcen 0 sin({{vdd/2}} {-AMPLITUDE / 2} {TONE_HZ:.8g} {track_start(1):.6g} 0 0)",
         "rsource_p sourcep inp 50",
         "rsource_n sourcen inn 50",
         "xsampler inp inn ap an xp xn phi1 phi1b vdd 0 snotrack_sampler",
@@ -154,45 +130,32 @@ def track_deck(corner):
         "vcmi vcmi 0 {vdd/5}",
         "voutp outp 0 {vdd/2}",
         "voutn outn 0 {vdd/2}",
-        f"itest_p 0 ap pwl({pulse_train(current_windows, TEST_CURRENT)})",
-        f"itest_n 0 an pwl({pulse_train(current_windows, TEST_CURRENT)})",
         ".csparam half={vdd/2}",
     ]
     lines += wire_loads({net: net for net in ("xp", "xn", "ap", "an", "phi1", "phi1b", "phi1e", "phi2", "phi2b", "vcmi", "inp", "inn")})
     lines += [
         ".control",
-        "save v(sourcep) v(sourcen) v(inp) v(inn) v(ap) v(an) v(xp) v(xn) v(clk) v(phi1e) v(phi2)",
+        "save v(sourcep) v(sourcen) v(ap) v(an) v(xp) v(xn) v(clk) v(phi1e) v(phi2)",
         f"tran 10p {stop:.6g} 0 20p",
         "meas tran aperture trig v(clk) val=$&half fall=1 targ v(phi1e) val=$&half fall=1",
         "meas tran hold_start trig v(clk) val=$&half fall=1 targ v(phi2) val=$&half rise=1",
-        "let drop_p = v(ap) - v(inp)",
-        "let drop_n = v(an) - v(inn)",
-        f"meas tran plus_p find drop_p at={current_windows[0][1] - 0.1e-9:.6g}",
-        f"meas tran minus_p find drop_p at={current_windows[1][1] - 0.1e-9:.6g}",
-        f"meas tran plus_n find drop_n at={current_windows[0][1] - 0.1e-9:.6g}",
-        f"meas tran minus_n find drop_n at={current_windows[1][1] - 0.1e-9:.6g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata track_tone.txt v(sourcep) v(sourcen) v(ap) v(an) v(xp) v(xn) v(inp) v(inn)",
+        "wrdata track_tone.txt v(sourcep) v(sourcen) v(ap) v(an) v(xp) v(xn)",
         ".endc",
     ]
     return lines
 
 
 def track_figures(corner, text):
-    values = model_fit.read_values(text, ["aperture", "hold_start", "plus_p", "minus_p", "plus_n", "minus_n"])
-    data = model_fit.read_columns(corner.folder / "track" / "track_tone.txt", 9)
+    values = model_fit.read_values(text, ["aperture", "hold_start"])
+    data = model_fit.read_columns(corner.folder / "track" / "track_tone.txt", 7)
     start = track_start(1) + 24.3e-9 - 1 / TONE_HZ
     window = (data[:, 0] >= start) & (data[:, 0] <= start + 1 / TONE_HZ + 0.1e-9)
-    time_, source_p, source_n, a_p, a_n, x_p, x_n, in_p, in_n = data[window].T
-    delays = {"p": model_fit.delay_polynomial(time_, source_p - corner.vdd / 2, a_p - x_p, 3),
-              "n": model_fit.delay_polynomial(time_, source_n - corner.vdd / 2, a_n - x_n, 3)}
-    switch_ohm = 0.5 * float(model_fit.difference_resistance(values["plus_p"], values["minus_p"], TEST_CURRENT)
-                             + model_fit.difference_resistance(values["plus_n"], values["minus_n"], TEST_CURRENT))
-    drop = model_fit.tone_phasor(time_, (a_p - in_p) - (a_n - in_n), TONE_HZ, 1)
-    across = model_fit.tone_phasor(time_, (a_p - x_p) - (a_n - x_n), TONE_HZ, 1)
-    farad = abs(drop) / (2 * math.pi * TONE_HZ * switch_ohm * abs(across))
-    return values, delays, switch_ohm, farad
+    time_, source_p, source_n, a_p, a_n, x_p, x_n = data[window].T
+    delays = {"p": model_fit.delay_polynomial(time_, source_p - corner.vdd / 2, a_p - x_p, 2),
+              "n": model_fit.delay_polynomial(time_, source_n - corner.vdd / 2, a_n - x_n, 2)}
+    return values, delays
 
 
 # Hold stage: static transfer, loop, feedthrough, slew and noise
@@ -327,23 +290,23 @@ def hold_figures(corner, text):
 # Model parameters
 
 def parameters(corner, track, hold):
-    values, delays, switch_ohm, farad = track
+    values, delays = track
     hold_values, offset, gain, higher, closed_loop_hz, current = hold
+    farad = hold_values["sample_farad"]
+    beta = hold_values["beta"]
+    if not 0.3e-12 < farad < 1.5e-12:
+        raise BenchError(f"a sampling capacitor of {farad * 1e15:.0f} fF is not the drawn one")
+    if not 0 < gain < 1:
+        raise BenchError(f"a hold gain of {gain:.6f} leaves no finite loop gain")
 
-    # Track pole of each side against its own input level, split into the capacitance charged
-    # through S1 and a resistance that lumps the source, S1, the x-side switches and the input node.
-    if not 0.3e-12 < farad < 2e-12:
-        raise BenchError(f"{farad * 1e15:.0f} fF charged through {switch_ohm:.1f} ohm of S1 is no sampling capacitance")
+    # switch resistance of each side: the track pole on Cs against the input level, less the source
     switch = {}
     for side in "pn":
         switch[side] = [delay / farad for delay in delays[side]] + [0.0] * (5 - len(delays[side]))
         switch[side][0] -= 50.0
         if switch[side][0] <= 0:
             raise BenchError(f"a track pole of {delays[side][0] * 1e12:.1f} ps leaves no switch resistance on the {side} side")
-    if not 0 < gain < 1:
-        raise BenchError(f"a hold gain of {gain:.6f} leaves no finite loop gain")
-    beta = hold_values["beta"]
-    table = {
+    return {
         "vocm": hold_values["vocm_level"],
         "input_cm": corner.vdd / 2,
         "source_ohm": 50.0,
@@ -358,11 +321,10 @@ def parameters(corner, track, hold):
         "feedthrough": hold_values["feedthrough"],
         "hold_tau_s": 1 / (2 * math.pi * closed_loop_hz),
         "slew_v_per_s": 2 * current / hold_values["out_farad"],
-        "noise_sampled_v": model_fit.sampled_noise(corner.temp, hold_values["sample_farad"], beta),
+        "noise_sampled_v": model_fit.sampled_noise(corner.temp, farad, beta),
         "noise_hold_v": hold_values["hold_noise"],
         "seed": 1,
     }
-    return table
 
 
 def write_parameters(path, table, noiseless=False):
@@ -430,8 +392,7 @@ def characterise(corner):
     track = track_figures(corner, track_text)
     hold_text, hold_cpu = run_spice(corner, "hold", hold_deck(corner), 900)
     hold = hold_figures(corner, hold_text)
-    table = parameters(corner, track, hold)
-    return table, track_cpu + hold_cpu
+    return parameters(corner, track, hold), track_cpu + hold_cpu
 
 
 def tone_bins(count, low=50e6, high=150e6, tones=11):
