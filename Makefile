@@ -6,7 +6,7 @@ BENCH ?= sfdr
 CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings clean
+.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings model spectra clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -51,6 +51,14 @@ step-check: layout
 # each block's shortest bench and sfdr at the crossings, recorded in doc/crossings.md
 crossings: layout
 	$(PYTHON) scripts/crossings.py
+
+# model bench at one corner: characterisation, model run and transistor SFDR
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# model spectra at 11 tones and every corner, recorded in doc/spectra.md and its plots
+spectra: setup layout
+	$(PYTHON) scripts/model_spectra.py
 
 clean:
 	rm -rf build

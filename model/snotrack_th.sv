@@ -96,10 +96,12 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
   endfunction
 
   // Switch resistance against the input level of each side
+  // Held at zero or above, because the fitted polynomial can turn negative beyond the levels it was fitted over.
   function automatic real switch_ohm(input real c0, input real c1, input real c2, input real c3, input real c4, input real level);
-    real x;
+    real x, ohm;
     x = level - input_cm;
-    return c0 + x * (c1 + x * (c2 + x * (c3 + x * c4)));
+    ohm = c0 + x * (c1 + x * (c2 + x * (c3 + x * c4)));
+    return ohm > 0.0 ? ohm : 0.0;
   endfunction
 
   // One step of tau dv/dt = u - v, with u linear from u0 to u1 over h
@@ -163,13 +165,15 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
     last_inn = input_cm;
     outp = 0.0;
     outn = 0.0;
+    if (en) drive_outputs(0.0);
   end
 
-  // Power-down
+  // Power-down with the outputs at 0 V, and vocm again once enabled
   always @(en) begin
-    if (!en) begin
-      tracking = 1'b0;
-      holding = 1'b0;
+    tracking = 1'b0;
+    holding = 1'b0;
+    if (en) drive_outputs(0.0);
+    else begin
       outp = 0.0;
       outn = 0.0;
     end

@@ -54,16 +54,14 @@ module snotrack_th_tb;
     for (cycle = 0; cycle < skip + samples; cycle = cycle + 1) begin
       #(falling_edge(cycle) / PS - $realtime - 50);
       $fdisplay(wave, "%.6e %.3f %.9e", $realtime * PS, vdd, outp - outn);
-      clk = 1'b0;
-      #100;
-      $fdisplay(wave, "%.6e %.3f %.9e", $realtime * PS, 0.0, outp - outn);
+      #50 clk = 1'b0;
+      #50 $fdisplay(wave, "%.6e %.3f %.9e", $realtime * PS, 0.0, outp - outn);
       #(read_delay / PS - 50);
       $fdisplay(wave, "%.6e %.3f %.9e", $realtime * PS, 0.0, outp - outn);
       #(falling_edge(cycle) / PS + 0.5 * period / PS - $realtime - 50);
       $fdisplay(wave, "%.6e %.3f %.9e", $realtime * PS, 0.0, outp - outn);
-      clk = 1'b1;
-      #100;
-      $fdisplay(wave, "%.6e %.3f %.9e", $realtime * PS, vdd, outp - outn);
+      #50 clk = 1'b1;
+      #50 $fdisplay(wave, "%.6e %.3f %.9e", $realtime * PS, vdd, outp - outn);
     end
     $fclose(wave);
     $display("snotrack_th_tb: %0d cycles of a %.6g Hz tone written to %s", skip + samples, tone_hz, out_path);
