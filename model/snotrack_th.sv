@@ -24,7 +24,7 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
   real seed_value = 1;
 
   localparam real PS = 1e-12;
-  localparam real HOLD_STEP = 100e-12;
+  localparam real HOLD_STEP = 500e-12;
 
   integer seed;
   integer loaded;
@@ -104,11 +104,11 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
     return ohm > 0.0 ? ohm : 0.0;
   endfunction
 
-  // One step of tau dv/dt = u - v, with u linear from u0 to u1 over h
-  function automatic real track_step(input real v, input real u0, input real u1, input real h, input real tau);
-    real slope;
-    slope = (u1 - u0) / h;
-    return u1 - tau * slope + (v - u0 + tau * slope) * $exp(-h / tau);
+  // One step of tau dv/dt = u - v over h, with u held since the last input event
+  // Holding u, rather than ramping it to the new value, gives the same state whichever of an
+  // input event and the sampling instant runs first when both fall on one time.
+  function automatic real track_step(input real v, input real u, input real h, input real tau);
+    return u + (v - u) * $exp(-h / tau);
   endfunction
 
   // Advance both sampling capacitors to now
@@ -117,10 +117,10 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
     now = $realtime * PS;
     h = now - last_time;
     if (h > 0.0) begin
-      tau_p = (source_ohm + switch_ohm(switch_p0, switch_p1, switch_p2, switch_p3, switch_p4, 0.5 * (last_inp + inp))) * sample_farad;
-      tau_n = (source_ohm + switch_ohm(switch_n0, switch_n1, switch_n2, switch_n3, switch_n4, 0.5 * (last_inn + inn))) * sample_farad;
-      track_p = track_step(track_p, last_inp, inp, h, tau_p);
-      track_n = track_step(track_n, last_inn, inn, h, tau_n);
+      tau_p = (source_ohm + switch_ohm(switch_p0, switch_p1, switch_p2, switch_p3, switch_p4, last_inp)) * sample_farad;
+      tau_n = (source_ohm + switch_ohm(switch_n0, switch_n1, switch_n2, switch_n3, switch_n4, last_inn)) * sample_farad;
+      track_p = track_step(track_p, last_inp, h, tau_p);
+      track_n = track_step(track_n, last_inn, h, tau_n);
     end
     last_time = now;
     last_inp = inp;

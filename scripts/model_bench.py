@@ -347,9 +347,9 @@ def build_model(folder):
     return binary
 
 
-def run_model(binary, params, count, tone_hz, wave, expected):
+def run_model(binary, params, count, tone_hz, wave, expected, options=()):
     command = ["vvp", "-n", str(binary), f"+params={params}", f"+tone_hz={tone_hz!r}", f"+amplitude={AMPLITUDE}",
-               f"+input_cm={expected['input_cm']!r}", f"+samples={count}", "+skip=4", f"+out={wave}"]
+               f"+input_cm={expected['input_cm']!r}", f"+samples={count}", "+skip=4", f"+out={wave}", *options]
     done = subprocess.run(command, capture_output=True, text=True, timeout=600)
     read = re.search(r"snotrack_th: (\d+) parameters read", done.stdout)
     if done.returncode != 0 or "FATAL" in done.stdout.upper() or not read:
@@ -430,13 +430,11 @@ def main(argv=None):
         noisy = run_model(binary, params, 32, TONE_HZ, corner.folder / "model_noisy_wave.txt", table)
 
         if args.spectra:
-            rows = ["tone_hz,sfdr_dbc,hd2_dbc,hd3_dbc,noisy_sfdr_dbc"]
+            rows = ["tone_hz,sfdr_dbc,hd2_dbc,hd3_dbc"]
             for tone in tone_bins(args.spectra):
-                clean = run_model(binary, quiet, args.spectra, tone, corner.folder / "spectrum_wave.txt", table)
-                with_noise = run_model(binary, params, args.spectra, tone, corner.folder / "spectrum_wave.txt", table)
-                say(f"{tone / 1e6:.4f} MHz: SFDR {clean['sfdr_dbc']:.2f} dBc, HD2 {clean['hd2_dbc']:.2f}, HD3 {clean['hd3_dbc']:.2f}, "
-                    f"with noise {with_noise['sfdr_dbc']:.2f} dBc")
-                rows.append(f"{tone:.6f},{clean['sfdr_dbc']:.3f},{clean['hd2_dbc']:.3f},{clean['hd3_dbc']:.3f},{with_noise['sfdr_dbc']:.3f}")
+                figures = run_model(binary, quiet, args.spectra, tone, corner.folder / "spectrum_wave.txt", table)
+                say(f"{tone / 1e6:.4f} MHz: SFDR {figures['sfdr_dbc']:.2f} dBc, HD2 {figures['hd2_dbc']:.2f}, HD3 {figures['hd3_dbc']:.2f}")
+                rows.append(f"{tone:.6f},{figures['sfdr_dbc']:.3f},{figures['hd2_dbc']:.3f},{figures['hd3_dbc']:.3f}")
             (corner.folder / "spectra.csv").write_text("\n".join(rows) + "\n")
 
         results = {"sfdr_dbc": model["sfdr_dbc"], "hd2_dbc": model["hd2_dbc"], "hd3_dbc": model["hd3_dbc"],

@@ -15,7 +15,7 @@ OUT = ROOT / "build" / "spectra"
 CORNERS = ["typ", "slow", "slow_cold", "fast"]
 POINTS = 4096
 CELLS = ["snotrack_sampler", "snotrack_switches", "snotrack_ota", "snotrack_cmfb", "snotrack_bias", "snotrack_clkgen"]
-COLUMNS = ["tone_hz", "sfdr_dbc", "hd2_dbc", "hd3_dbc", "noisy_sfdr_dbc"]
+COLUMNS = ["tone_hz", "sfdr_dbc", "hd2_dbc", "hd3_dbc"]
 DESCRIPTION = {
     "typ": "tt, 1.2 V, 27 C",
     "slow": "ss, 1.08 V, 70 C, wcs passives",
@@ -72,13 +72,11 @@ def plot(corner, rows):
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     tones = [row["tone_hz"] / 1e6 for row in rows]
-    axes.plot(tones, [row["sfdr_dbc"] for row in rows], "o-", label="without noise")
-    axes.plot(tones, [row["noisy_sfdr_dbc"] for row in rows], "s--", label="with noise")
+    axes.plot(tones, [row["sfdr_dbc"] for row in rows], "o-")
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("SFDR (dBc)")
     axes.set_title(f"Model SFDR at {corner}, {POINTS} samples at 20 MS/s", fontsize=10)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
     figure.tight_layout()
     path = ROOT / "doc" / f"spectra_{corner}.png"
     figure.savefig(path)
@@ -96,8 +94,8 @@ def write_document(results, parameters):
         "Every figure here comes from the real-number model `model/snotrack_th.sv`, characterised at each corner by the",
         "track and hold decks of `scripts/model_bench.py` on the extracted sampler core and the schematics of the other",
         f"blocks, in the runs under `build/spectra/` of the same command. Each tone is coherent in {POINTS} samples at",
-        "20 MS/s, in an odd number of bins, at 0.8 Vpp differential. SFDR, HD2 and HD3 are taken without noise, as in the",
-        "transistor SFDR bench, and the last column repeats the SFDR with the sampled and hold-stage noise of the model.",
+        "20 MS/s, in an odd number of bins, at 0.8 Vpp differential. The model runs without its noise terms, as the",
+        "transistor SFDR bench has none.",
         "",
     ]
     for corner in CORNERS:
@@ -109,11 +107,11 @@ def write_document(results, parameters):
             f"aperture delay {values['aperture_s'] * 1e12:.0f} ps, loop gain {values['loop_gain']:.0f}, "
             f"noise {values['noise_sampled_v'] * 1e6:.0f} uVrms sampled and {values['noise_hold_v'] * 1e6:.0f} uVrms from the hold stage.",
             "",
-            "| Tone (MHz) | SFDR (dBc) | HD2 (dBc) | HD3 (dBc) | SFDR with noise (dBc) |",
-            "|---|---|---|---|---|",
+            "| Tone (MHz) | SFDR (dBc) | HD2 (dBc) | HD3 (dBc) |",
+            "|---|---|---|---|",
         ]
         for row in results[corner]:
-            lines.append(f"| {row['tone_hz'] / 1e6:.4f} | {row['sfdr_dbc']:.1f} | {row['hd2_dbc']:.1f} | {row['hd3_dbc']:.1f} | {row['noisy_sfdr_dbc']:.1f} |")
+            lines.append(f"| {row['tone_hz'] / 1e6:.4f} | {row['sfdr_dbc']:.1f} | {row['hd2_dbc']:.1f} | {row['hd3_dbc']:.1f} |")
         lines += ["", f"![Model SFDR against input frequency at {corner}](spectra_{corner}.png)", ""]
     (ROOT / "doc" / "spectra.md").write_text("\n".join(lines))
 

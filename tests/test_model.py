@@ -33,11 +33,11 @@ def binary(tmp_path_factory):
     return model_bench.build_model(folder)
 
 
-def run(binary, tmp_path, changes=(), samples=32, tone=TONE):
+def run(binary, tmp_path, changes=(), samples=32, tone=TONE, options=()):
     table = dict(BASE, **dict(changes))
     params = tmp_path / "params.txt"
     model_bench.write_parameters(params, table)
-    return model_bench.run_model(binary, params, samples, tone, tmp_path / "wave.txt", table)
+    return model_bench.run_model(binary, params, samples, tone, tmp_path / "wave.txt", table, options)
 
 
 def test_clean_model_has_no_spur(binary, tmp_path):
@@ -74,7 +74,8 @@ def test_unequal_switch_slopes_give_hd2_in_either_order(binary, tmp_path):
 
 
 def test_sample_taken_at_the_falling_edge(binary, tmp_path):
-    run(binary, tmp_path, {"aperture_s": 70e-12})
+    # a 1 ps input step, so that the held input lags by 0.5 ps and a 50 ps error shows as 18 mV
+    run(binary, tmp_path, {"aperture_s": 70e-12}, options=["+fine_step=1e-12"])
     time, clock, signal = spectrum.read_waveform(str(tmp_path / "wave.txt"))
     edges = spectrum.falling_edges(time, clock)[4:36]
     held = spectrum.held_samples(time, clock, signal, 22e-9, 4, 32)

@@ -74,3 +74,17 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Start-up, stress and settling ran at step limits finer than their figures need** (sign-off cost 207.6 CPU-minutes). Against the old limits at one corner each: startup at 200 ps gave the same ready time as at 50 ps (347.05 ns at typ) with 45% of the time points; vstress at 50 ps the same worst device and value as at 20 ps (1.3788 V at fast) in half the time; settle at 50 ps 10.783 ns against 10.784 ns at 20 ps (typ) in half the time; feedthrough at 50 ps -93.039 dB against -93.045 dB at 20 ps (fast) in 55% of the time; aperture at 80 ps skews within 0.002 ps of those at 40 ps on seeds 1 to 3 (typ) in 70% of the time.
 - **The SFDR run took 6 to 8.5 minutes on the extracted core** (sign-off run, eight runs sharing 8 cores), against the 5-minute aim. The 40 ps step limit bound most steps (63000 time points over 1800 ns), and the device evaluation took 88% of the time, so the time goes with the number of Newton iterations. An 80 ps limit with reltol=3e-4 gave 88.56, 77.95 and 90.86 dBc at typ, slow and slow_cold against 88.55, 78.13 and 91.19 dBc at 40 ps and reltol=1e-4, with 36000 time points, in about 60% of the time (290 to 330 s against 509 s at slow_cold, six runs sharing the machine). 80 against 40 ps at reltol=1e-4 moved the SFDR by 0.12 dB at typ and 0.22 dB at slow_cold. reltol=1e-3 moved it by 1.5 dB at typ and was not kept.
 - **signoff refused the row common_mode_input_low** ("the deck of bench func never uses {input_cm_shift}"), although the B sources of func read {vdd/2 + input_cm_shift}. signoff reads an expression after "=" only up to its first space. The B sources of func, settle and track_bw now write it without spaces.
+
+## Model
+
+Figures in this section come from the model benches at the corner named, on the extracted sampler core and the schematics of the other blocks, unless the entry says otherwise.
+
+- **Icarus compared no parameter name in a case statement.** A `case` on a `string` against string literals made vvp stop with "%cmp/u operand width mismatch", so every line of the parameter file fell through. The names are now compared with `==` in an if chain, and a name that matches none stops the run with $fatal.
+- **The model sampled 50 ps before the clock edge that the record shows.** The testbench wrote a row 50 ps before each edge and switched the clock at that row, so the spectrum read the edge at the midpoint, 50 ps late, and the held samples lagged the tone by 0.045 rad. The clock now switches halfway between the two rows, and a test compares the held samples with the tone at the falling edge.
+- **A static switch resistance predicted the wrong third harmonic of the track path.** With a 0.5 mA test current at six levels at the end of track, the even curvature of S1 was 3.7, 11.1, 12.2 and 1.6 ohm/V² at typ, slow, slow_cold and fast. On 0.6 pF that gives an HD3 of -94, -84, -83 and -101 dBc, against -92.8, -98.2, -87.8 and -93.3 dBc of sampled charge in the transistor SFDR bench. The model now takes the delay of the track path against the input level from a full-scale tone in track, which includes the input node, the x-side switches and the moving bootstrap gate.
+- **The single-pole fit of the track delay read linear error as curvature.** Fitted to the tone with one pole, the delay curvature came out at 3.9 ps/V² at typ, which predicts -89 dBc of HD3, while the across signal itself held -99 dBc. The pole describes the linear response only to about 0.1%, and the u²u' term has a component at the tone that took up the rest. A gain term in the fit takes the linear error, and the curvature fell to 1.4 ps/V², which reproduces -99 dBc.
+- **S1 turns on about 15 ns into track at slow_cold** (6 ns at typ, 11 ns at slow), so a window that starts 8 ns into track fitted the turn-on, which read as 4.7 pF of sampling capacitance at slow and a delay slope of 240 ps/V at slow_cold. The track deck reads the last period before the falling edge.
+- **The DC sweep of the hold stage did not converge at a 1e-6 tolerance,** and at slow_cold not at 1e-5 with the common-mode servo at a gain of 10 either. The operating point is solved at 1e-4, the sweep runs at 1e-5 from zero outwards in two halves, and the servo gain is 3. Against a gain of 10 at typ, the cubic term moved from -7.83e-4 to -7.82e-4.
+- **The overdrive operating point for the slew rate converged to a wrong state at slow_cold** for one sign of drive (1.5 uA of output current against 178 uA for the other). The amplifier is symmetric, so the bench drives one way only.
+- **A fit to eight samples of frozen charge was too coarse to use.** A sampler deck that read the charge after each phi1e edge took 120 CPU-s at a 1e-4 tolerance, and samples eight periods apart still differed by 5 to 40 uV, so the fitted HD2 and HD3 changed sign with the number of warm-up cycles. It was not kept.
+- **The model misses the transistor SFDR by 6.1 dB at slow_cold** (84.8 against 90.9 dBc, model bench). In the transistor bench the charge frozen on x has an HD3 of -87.6 dBc, 146 degrees from the phase that a compressing cubic gives, and it cancels most of the hold stage's own HD3 (-87.2 dBc from the DC sweep), so the held output reads -94.2 dBc. The model's track delay gives only -94 dBc there, so nothing cancels the hold stage. Sampling eight DC levels showed no static cause (-135 dBc), so the charge comes from the sampling instant and depends on the slope. It is not modelled, and the row model_agreement stays open at slow_cold.
