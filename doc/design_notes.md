@@ -81,6 +81,8 @@ Figures in this section come from the model benches at the corner named, on the 
 
 - **Icarus compared no parameter name in a case statement.** A `case` on a `string` against string literals made vvp stop with "%cmp/u operand width mismatch", so every line of the parameter file fell through. The names are now compared with `==` in an if chain, and a name that matches none stops the run with $fatal.
 - **The model sampled 50 ps before the clock edge that the record shows.** The testbench wrote a row 50 ps before each edge and switched the clock at that row, so the spectrum read the edge at the midpoint, 50 ps late, and the held samples lagged the tone by 0.045 rad. The clock now switches halfway between the two rows, and a test compares the held samples with the tone at the falling edge.
+- **A linear model read 70 dBc of SFDR in a 4096-sample record.** The testbench wrote time with seven digits, which is 100 ps at 200 us, so the read instant could fall up to 100 ps before the row of the held value and was interpolated towards the track level, by more as the record went on. Time is now written with 16 digits, and the same model reads 156 dBc.
+- **Coarse input steps could jump over the fine window before a sampling edge.** The testbench steps the tone every 2 ns in track and every 40 ps from 3 ns before each falling edge, and a coarse step that started just before a window could land past it, so the model sampled an input held for 1.7 ns. A coarse step is now cut short at the start of the next window.
 - **A static switch resistance predicted the wrong third harmonic of the track path.** With a 0.5 mA test current at six levels at the end of track, the even curvature of S1 was 3.7, 11.1, 12.2 and 1.6 ohm/V² at typ, slow, slow_cold and fast. On 0.6 pF that gives an HD3 of -94, -84, -83 and -101 dBc, against -92.8, -98.2, -87.8 and -93.3 dBc of sampled charge in the transistor SFDR bench. The model now takes the delay of the track path against the input level from a full-scale tone in track, which includes the input node, the x-side switches and the moving bootstrap gate.
 - **The single-pole fit of the track delay read linear error as curvature.** Fitted to the tone with one pole, the delay curvature came out at 3.9 ps/V² at typ, which predicts -89 dBc of HD3, while the across signal itself held -99 dBc. The pole describes the linear response only to about 0.1%, and the u²u' term has a component at the tone that took up the rest. A gain term in the fit takes the linear error, and the curvature fell to 1.4 ps/V², which reproduces -99 dBc.
 - **S1 turns on about 15 ns into track at slow_cold** (6 ns at typ, 11 ns at slow), so a window that starts 8 ns into track fitted the turn-on, which read as 4.7 pF of sampling capacitance at slow and a delay slope of 240 ps/V at slow_cold. The track deck reads the last period before the falling edge.
