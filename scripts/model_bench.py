@@ -412,6 +412,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        # characterise the circuit and write the parameters
         corner = Corner()
         say(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, run folder {corner.folder}")
         table, characterisation_cpu = characterise(corner)
@@ -423,12 +424,14 @@ def main(argv=None):
             say(f"parameter {name} {value:.6g}")
         say(f"characterisation took {characterisation_cpu:.1f} CPU-s")
 
+        # run the model on the SFDR tone, without and with its noise
         binary = build_model(corner.folder)
         start = children_cpu()
         model = run_model(binary, quiet, 32, TONE_HZ, corner.folder / "model_wave.txt", table)
         say(f"model run took {children_cpu() - start:.1f} CPU-s, tone in bin {model['fundamental_bin']}, worst spur in bin {model['worst_bin']}")
         noisy = run_model(binary, params, 32, TONE_HZ, corner.folder / "model_noisy_wave.txt", table)
 
+        # record the spectra across the band
         if args.spectra:
             rows = ["tone_hz,sfdr_dbc,hd2_dbc,hd3_dbc"]
             for tone in tone_bins(args.spectra):
@@ -439,6 +442,7 @@ def main(argv=None):
 
         results = {"sfdr_dbc": model["sfdr_dbc"], "hd2_dbc": model["hd2_dbc"], "hd3_dbc": model["hd3_dbc"],
                    "noisy_sfdr_dbc": noisy["sfdr_dbc"], "characterisation_cpu_s": characterisation_cpu}
+        # compare with the transistor SFDR deck at this corner
         if args.transistor:
             figures, sampled, cpu = transistor_sfdr(corner)
             say(f"transistor held output: HD2 {figures['hd2_dbc']:.2f}, HD3 {figures['hd3_dbc']:.2f} dBc; "
@@ -451,6 +455,7 @@ def main(argv=None):
         print(f"model: failed: {error}", file=sys.stderr, flush=True)
         return 1
 
+    # print the figures only once every one is a number
     for name, value in results.items():
         if not math.isfinite(value):
             print(f"model: failed: {name} is not finite", file=sys.stderr, flush=True)
