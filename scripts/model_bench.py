@@ -456,10 +456,10 @@ def main(argv=None):
         return 1
 
     # print the figures only once every one is a number
+    if broken := [name for name, value in results.items() if not math.isfinite(value)]:
+        print(f"model: failed: {', '.join(broken)} not finite", file=sys.stderr, flush=True)
+        return 1
     for name, value in results.items():
-        if not math.isfinite(value):
-            print(f"model: failed: {name} is not finite", file=sys.stderr, flush=True)
-            return 1
         print(f"{name} = {value:.3f}", flush=True)
     return 0
 
