@@ -15,7 +15,7 @@ Note that inp and inn are the open-circuit voltages of the 100 ohm differential 
 
 ## Operation
 
-While clk is high, each side tracks its input through one pole, tau(u) dv/dt = u - v, where u is the input level less input_cm and tau(u) = (source_ohm + R(u)) sample_farad. The switch resistance R(u) is a polynomial of the input level (switch_p0 to switch_p4 on the p side, switch_n0 to switch_n4 on the n side). Its even terms make the third harmonic, and a difference between the sides makes the second. The model integrates exactly from one input event to the next with the input held at its last value, so the testbench only needs to step the input finely near the sampling instant. Steps of 40 ps or less are needed there, from at least 20 track time constants (3 ns) before the edge.
+While clk is high, each side tracks its input through one pole, tau(u) dv/dt = u - v, where u is the input level less input_cm and tau(u) = (source_ohm + R(u)) sample_farad. The switch resistance R(u) is a polynomial of the input level (switch_p0 to switch_p4 on the p side, switch_n0 to switch_n4 on the n side). Its even terms make the third harmonic, and a difference between the sides makes the second. R(u) lumps all of the track pole beyond the source (S1, the x-side switches and the input node), so it reads about 130 ohm at typ. The model integrates exactly from one input event to the next with the input held at its last value, so the testbench only needs to step the input finely near the sampling instant. Steps of 40 ps or less are needed there, from at least 20 track time constants (3 ns) before the edge.
 
 At the falling clk edge plus aperture_s, the differential value is frozen, with a Gaussian term of noise_sampled_v rms. The hold stage then starts after hold_delay_s. Its target is the held level h = v L/(1 + L), where L is loop_gain, passed through the static transfer offset_v + h + hold_k2 h² + ... + hold_k5 h⁵, with a Gaussian term of noise_hold_v rms. The output settles from 0 V differential (S4 shorts the outputs in track) at slew_v_per_s and then with the single pole hold_tau_s. It is updated every 500 ps, with feedthrough (inp - inn) added. While clk is high the outputs sit at vocm.
 
@@ -52,9 +52,9 @@ The file named by `+params=FILE` holds one `name value` line per parameter, in S
 | track | clock generator, drawn sampler core, S2 to S4, vcmi at vdd/5 and the outputs at vdd/2, with the wire loads of the top netlist | one clock cycle, then a 0.8 Vpp tone at 141.875 MHz through one track phase. The delay of each side against its own input level is fitted over the last period before the falling edge, where S1 is fully on at every corner. The clock edges give the aperture delay and the start of hold. |
 | hold | the whole block with its fixture, clk held low, the x nodes driven through 1 MH inductors and cmc from a servo on the output common mode | a DC sweep of the OTA drive (an open-loop transfer that the script turns into the flip-around transfer with the measured beta), beta, the closed-loop response, the feedthrough, the output capacitance and the output noise in AC, and the output current under full overdrive |
 
-The inductors are a short at DC and leave the x nodes to the capacitors in every AC analysis, so the AC analyses see the flip-around loop without the transient that the noise bench needs. The sampled noise uses the relation sqrt(2kT/(beta Cs)), with Cs and beta from the hold deck at the corner's temperature. At typ and 70 C it gives 138 uVrms, against 140 uVrms from the noise bench.
+The inductors are a short at DC and leave the x nodes to the capacitors in every AC analysis, so the AC analyses see the flip-around loop without the transient that the noise bench needs. The sampled noise uses the relation sqrt(2kT/(beta Cs)), with Cs and beta from the hold deck at the corner's temperature. With the typ figures of Cs and beta at 70 C it gives 138 uVrms, against the 140 uVrms of sampled noise that the noise bench reports there.
 
-Both decks take 35 to 58 CPU-seconds at a corner.
+Both decks together take 36 to 59 CPU-seconds at a corner.
 
 ## Benches
 
@@ -82,4 +82,4 @@ At four corners the bench costs about 22 CPU-minutes, and model_typ about one. T
 
 With the planted fault cb_bottom_to_vss (the Cb bottom plate on vss in the schematic and the drawn core), model_typ reads 29.3 dBc, so the row model_sfdr_typ catches it.
 
-The model misses at slow_cold. There the charge frozen on the x nodes has an HD3 of -87.6 dBc in the transistor bench, mostly in phase with the tone's cube and of the opposite sign to the hold stage's own HD3 (-87.2 dBc from the DC sweep), so the two nearly cancel and the held output reads -94.2 dBc. The track delay of the model gives only -94 dBc of HD3, so nothing cancels the hold stage, and the model reads 84.8 dBc. A DC level sampled through the core shows no such distortion (-135 dBc), so it comes from the sampling instant and depends on the slope of the input. The design notes record the approaches that were tried.
+The model misses at slow_cold. There the charge frozen on the x nodes has an HD3 of -87.6 dBc in the transistor bench, 146 degrees from the phase of a compressing cubic. The hold stage compresses, with an HD3 of -87.2 dBc from the DC sweep, so the two nearly cancel and the held output reads -94.2 dBc. The track delay of the model gives only -94 dBc of HD3, so nothing cancels the hold stage, and the model reads 84.8 dBc. A DC level sampled through the core shows no such distortion (-135 dBc), so it comes from the sampling instant and depends on the slope of the input. The design notes record the approaches that were tried.
