@@ -7,7 +7,7 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 MODEL ?= model/snotrack_th.sv
 
-.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings seq-bench seq-reset seq-flow datasheet clean
+.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings seq-bench seq-reset seq-flow model spectra datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -75,6 +75,14 @@ RUN_LABEL ?= the sign-off run in $(RUN)
 datasheet:
 	$(PYTHON) scripts/datasheet_plots.py $(RUN)/snotrack --out doc
 	$(PYTHON) scripts/datasheet.py $(RUN)/snotrack $(RUN)/sampler --label "$(RUN_LABEL)" --out doc/datasheet.md
+
+# model bench at one corner: characterisation, model run and transistor SFDR
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# model spectra at 11 tones and every corner, recorded in doc/spectra.md and its plots
+spectra: setup layout
+	$(PYTHON) scripts/model_spectra.py
 
 clean:
 	rm -rf build
