@@ -25,8 +25,7 @@ limits.
      - Phases run whenever en is high and park in hold when en is low. The CMFB refresh
        capacitor is twice the sense capacitor.
      - ``startup`` ramps the supply from 0 V with en rising with it and prints ready_ns
-       (row startup). The sequencer's valid delay is not built yet and is listed in
-       signoff/pending.
+       (row startup). The sequencer raises valid 600 ns after en (case 24).
    * - 2
      - Floating nodes (cmc, x, the S1 gate) have no DC level, so .noise and .ac describe
        another circuit, and transients start with a wrong CMFB charge.
@@ -158,7 +157,7 @@ limits.
      - minor
      - The x tracks of the drawn core are short TopMetal1 plates at the centre line (4.7 fF
        per side), so β stays near 0.83.
-     - Row noise runs on the extracted core at typ and slow, 70 C: 173.6 and 170.9 uVrms in
+     - Row noise runs on the extracted core at typ and slow, 70 C: 174.3 and 171.4 uVrms in
        the last sign-off run, 13% under the limit.
    * - 19
      - The loop bench's operating point came from ngspice's transient fallback, and only its
@@ -179,8 +178,8 @@ limits.
        start-up record ends one sample past the 1000 ns limit. startup runs at a 200 ps
        limit, vstress, settle and feedthrough at 50 ps, each against a finer limit on record
        in the design notes.
-     - The README states the CPU-minutes of the last sign-off run by bench (207.6 in all,
-       still over the 200 aimed at, listed in signoff/pending as signoff_cost).
+     - The README states the CPU-minutes of the last sign-off run by bench: 172.0 in all
+       with the model bench and the sequencer's flow, within the 200 aimed at.
    * - 21
      - With en in the low half of the clock the first hold starts 30 to 45 ns after en,
        before the bias lines settle, and x dips below ground (1.49 to 1.68 V at fast).
@@ -231,4 +230,6 @@ limits.
      - serious
      - The model takes the switch resistance, the track pole and the hold stage's static
        transfer from short decks on the same netlist at the same corner.
-     - Row model_agreement at every corner; model_typ with the planted Cb fault.
+     - Row model_agreement at every corner: within 1.3 dB at typ, slow and fast in the last
+       sign-off run, and open at slow_cold (19.6 dB), where the hold deck's DC sweep settled
+       on a wrong transfer (signoff/pending). Row model_sfdr_typ catches the planted Cb fault.

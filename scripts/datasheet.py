@@ -148,10 +148,16 @@ def datasheet(run, sampler, label, root):
     add("model SFDR against the transistors", spread(row(values, "model_agreement", CORNERS), 2), "dB", "model and extracted core", "model", "at most 3")
 
     # read the model and transistor SFDR beside each other
-    model_lines = []
+    model_lines, missed = [], []
     for corner in CORNERS:
         found = read_figures(os.path.join(run, "spec", "model", corner), ["model_sfdr_dbc", "transistor_sfdr_dbc", "sfdr_error_db"])
         model_lines.append(f"| {corner} | {found['model_sfdr_dbc']:.1f} | {found['transistor_sfdr_dbc']:.1f} | {found['sfdr_error_db']:.2f} |")
+        if found["sfdr_error_db"] > 3:
+            missed.append(corner)
+    if missed:
+        model_lines.append("")
+        model_lines.append(f"The model misses the 3 dB of the row model_agreement at {', '.join(missed)}, so that row is open "
+                           "in signoff/pending with its cause, and the model's figures at that corner should not be used for design.")
 
     # offset and gain error over the mismatch samples of func
     offsets, gains = [], []

@@ -20,29 +20,33 @@ The picture shows the drawn sampler core (115.3 by 58.4 um), made by `make layou
 
 ## Results
 
-All figures below come from the `.ci/run` of this revision on a clean clone (2026-12-21), which ran `signoff run` on both configurations. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis.
+All figures below come from the `.ci/run` of revision 56dd085 on a clean clone (2026-12-21), which ran `signoff run` on both configurations. Later revisions change only documents and the pending list. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, with its plots.
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| held-sample error (at most 1 %FS) | func | 0.39 | 0.49 | 0.40 | 0.33 |
-| SFDR at 141.875 MHz (at least 58 dBc, stretch 64) | sfdr | 88.1 | 77.4 | 91.9 | 89.3 |
-| SFDR over 5 mismatch samples (at least 58 dBc) | sfdr | 87.9 to 89.1 | | | |
-| track bandwidth (at least 500 MHz) | track_bw | 1483 | 947 | 894 | 1860 |
+| held-sample error (at most 1 %FS) | func | 0.41 | 0.50 | 0.40 | 0.34 |
+| the same over 5 mismatch samples (at most 1 %FS) | func | 0.45 to 0.87 | | | |
+| SFDR at 141.875 MHz (at least 58 dBc, stretch 64) | sfdr | 88.6 | 77.9 | 90.9 | 88.6 |
+| SFDR over 5 mismatch samples (at least 58 dBc) | sfdr | 87.3 to 89.2 | | | |
+| SFDR with the input common mode at vdd/2 + 0.1 V (project row) | sfdr | | | 89.8 | |
+| track bandwidth (at least 500 MHz) | track_bw | 1493 | 946 | 895 | 1860 |
 | hold settling to 0.1% (at most 22 ns) | settle | 10.8 | 13.5 | 12.6 | 8.8 |
-| hold feedthrough at 140 MHz (at most -55 dB) | feedthrough | -93.9 | -99.6 | -95.3 | -93.1 |
+| hold feedthrough at 140 MHz (at most -55 dB) | feedthrough | -94.0 | -99.7 | -94.9 | -93.0 |
 | device stress (at most 1.42 V, fast) | vstress | | | | 1.379 |
 | device stress at 70 C (project row, at most 1.42 V) | vstress | | | | 1.376 |
-| input-referred noise at 70 C (at most 200 uVrms) | noise | 173.6 | 170.9 | | |
+| input-referred noise at 70 C (at most 200 uVrms) | noise | 174.3 | 171.4 | | |
 | supply power (at most 3.5 mW, typ) | power | 1.65 | | | |
-| differential phase margin (at least 60 deg) | loop | 85.1 | 84.4 | 82.5 | 85.1 |
-| common-mode phase margin, worse load (at least 45 deg) | loop | 86.5 | 87.3 | 86.4 | 85.8 |
-| start-up, worse of power-up and enable (at most 1000 ns) | startup | 397 | 447 | 447 | 347 |
-| output common mode at the first sample, worst bench (at most 10 mV) | all | 3.3 | 5.4 | 3.5 | 0.7 |
-| the same over 15 mismatch samples (at most 10 mV) | sfdr, aperture | 8.1 | | | |
-| aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 0.52 | | | |
+| differential phase margin (at least 60 deg) | loop | 85.1 | 84.5 | 82.5 | 85.1 |
+| common-mode phase margin, worse load (at least 45 deg) | loop | 86.5 | 86.8 | 86.1 | 86.3 |
+| start-up, worse of power-up and enable (at most 1000 ns) | startup | 347 | 397 | 397 | 347 |
+| output common mode at the first sample, worst bench (at most 10 mV) | all | 0.9 | 2.1 | 1.8 | 1.0 |
+| the same with the input common mode at vdd/2 - 0.1 V (project row) | func | | | 3.9 | |
+| the same over 15 mismatch samples (at most 10 mV) | sfdr, aperture | 6.1 | | | |
+| aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 0.51 | | | |
+| model SFDR against the transistors (at most 3 dB) | model | 1.26 | 0.20 | 19.6 | 0.57 |
 | power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 22.7 uA |
 
-The noise splits into about 140 uVrms sampled on the x nodes and 103 uVrms from the hold stage at typ and 70 C (β = 0.83). The SFDR stays HD3-limited at slow, where the hold stage sets it, and the sfdr bench prints the HD3 of the charge frozen on the x nodes (sampled_hd3_dbc) beside that of the held output, so you can tell the track path from the hold stage. The vstress bench raises en at four phases of one clock period (255, 270, 282 and 294 ns, both halves of the clock) and keeps the worst device of the four runs.
+The noise splits into about 139 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ and 70 C (β = 0.83). The SFDR stays HD3-limited at slow, where the hold stage sets it, and the sfdr bench prints the HD3 of the charge frozen on the x nodes (sampled_hd3_dbc) beside that of the held output, so you can tell the track path from the hold stage. The vstress bench raises en at four phases of one clock period (255, 270, 282 and 294 ns, both halves of the clock) and keeps the worst device of the four runs. At slow_cold the transient benches func, sfdr, track_bw and feedthrough reach their first operating point only through ngspice's transient fallback (a signoff note). Their warm-up cycles settle it, and the common-mode rows check the state at the first measured sample.
 
 `signoff/sampler.toml` judges the drawn core alone on its extracted netlist: no DRC errors in the PDK's KLayout deck (density and antenna rules not run), an LVS match against both circuit files, a cell area of 6727 um², and the planted fault cs_small (one Cs drawn 20% small) caught by LVS. It ended with SIGNOFF PASS.
 
@@ -50,27 +54,30 @@ The noise splits into about 140 uVrms sampled on the x nodes and 103 uVrms from 
 |---|---|---|---|---|---|
 | core track bandwidth (at least 500 MHz) | core_bw | 1485 | 1050 | 900 | 1864 |
 
-`signoff run signoff/snotrack.toml` ended with SIGNOFF OPEN. Both planted circuit faults (S4 on phi2, and the Cb bottom plate on vss in the schematic and the drawn core) are caught by function_typ. The sequencer and the datasheet are not built yet, and their rows stand in `signoff/pending` with the crossing cases below.
+`signoff run signoff/snotrack.toml` ended with SIGNOFF OPEN: 38 of its 39 spec items passed, and the one open item is the row model_agreement at slow_cold, which stands in `signoff/pending`. All four planted faults were caught: S4 on phi2 and the Cb bottom plate on vss by function_typ, the same Cb fault by the model's own row model_sfdr_typ, and the sequencer's valid counter one bit short by logic_bench.
 
-The real-number model `model/snotrack_th.sv` ([doc/model.md](doc/model.md)) is characterised at each corner by two short decks. In the model bench runs after that CI run (extracted sampler core, other blocks on the schematic), its SFDR at 141.875 MHz is within 1.3, 0.2 and 0.6 dB of the transistors at typ, slow and fast, and 6.1 dB off at slow_cold, so the row model_agreement stands in `signoff/pending`. The Cb fault also takes the model's SFDR down to 29.3 dBc, which the row model_sfdr_typ catches. Its 4096-point spectra from 50 to 150 MHz are in [doc/spectra.md](doc/spectra.md).
+The real-number model `model/snotrack_th.sv` ([doc/model.md](doc/model.md)) is characterised at each corner by two short decks on the same netlist. Its SFDR at 141.875 MHz is within 1.26, 0.20 and 0.57 dB of the transistors at typ, slow and fast. At slow_cold it read 71.3 dBc against 90.9 dBc, because the DC sweep of its hold deck settled on a wrong transfer there (`doc/design_notes.md`, Model). Its 4096-point spectra from 50 to 150 MHz are in [doc/spectra.md](doc/spectra.md), from `make spectra`.
 
-The crossings that CI does not run (fast and hot at 1.08 V, passives against transistors, and the input common mode 0.1 V either side of vdd/2) are recorded in [doc/crossings.md](doc/crossings.md), generated by `make crossings` before the last clock-path resize. Every row holds there except two cases at slow_cold with the input common mode shifted: at vdd/2 + 0.1 V the sfdr run found no operating point, and at vdd/2 - 0.1 V the output common mode is 10.4 mV off at the first sample. Both stand in `signoff/pending`.
+The sequencer passed its self-checking testbench around the model (logic_bench, 0 failures) and its reset test (logic_reset, 0 unknown outputs). The stock OpenROAD flow routed it with 0 violations, 28.897 ns of setup slack at slow and 0.128 ns of hold slack at fast.
+
+The crossings that CI does not run (fast and hot at 1.08 V, passives against transistors, and the input common mode 0.1 V either side of vdd/2) are recorded in [doc/crossings.md](doc/crossings.md), generated by `make crossings`. Every row holds there. The two cases that it first found missed, at slow_cold with the input common mode shifted, are now rows of `signoff/snotrack.toml` (sfdr_input_high and common_mode_input_low).
 
 ### Sign-off cost
 
-The CI run took 34 minutes on 8 cores. Summed over every simulation, as the wall time of each single-thread ngspice run while eight shared the machine, it came to 207.6 CPU-minutes, over the 200 CPU-minutes that the sign-off aims at (`signoff/pending`, signoff_cost). DRC, LVS and extraction of the core add under a minute.
+The CI run took 27 minutes on 8 cores. Summed over every simulation, as the wall time of each single-thread run while eight shared the machine (the sequencer's flow counted twice, for its two threads), it came to 172.0 CPU-minutes, within the 200 CPU-minutes that the sign-off aims at. DRC, LVS and extraction of the core add under a minute. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints this table after a run.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| sfdr | 9 | 74.9 |
-| aperture | 10 | 32.6 |
-| startup | 4 | 29.6 |
-| vstress | 2 | 18.5 |
-| settle | 4 | 12.6 |
-| func, with the two planted faults | 6 | 12.5 |
-| feedthrough | 4 | 8.1 |
-| loop, track_bw, noise, power, powerdown | 12 | 15.2 |
-| core_bw and the layout fault | 4 | 3.5 |
+| sfdr | 10 | 62.0 |
+| model, with model_typ and its fault | 6 | 21.4 |
+| aperture | 10 | 18.6 |
+| func, with the two circuit faults | 12 | 15.8 |
+| startup | 4 | 12.6 |
+| vstress | 2 | 8.3 |
+| settle | 4 | 6.3 |
+| track_bw, feedthrough, loop, noise, power, powerdown | 16 | 19.6 |
+| core_bw | 4 | 3.7 |
+| seq_flow, seq_bench with its fault, seq_reset | 4 | 3.8 |
 
 ## Getting started
 
@@ -80,14 +87,15 @@ Two commands do all the set-up on a fresh machine. Each first installs the Pytho
 
 | Command | What it runs |
 |---|---|
-| `make sfdr` | the main job: the SFDR bench at the typical corner (about 6 minutes on one thread) |
+| `make sfdr` | the main job: the SFDR bench at the typical corner (under 5 minutes on one thread) |
 | `make test` | the tests: the measurement tests, the layout, then `signoff run` on every configuration in `signoff/`, and the pending list (the whole of CI) |
 
 | Other target | What it runs |
 |---|---|
 | `make sim BENCH=settle CORNER=slow` | one bench at one corner |
 | `make layout`, `make layout-png` | the GDS of the sampler core under `build/layout/`, and its picture |
-| `make step-check` | the SFDR bench at typ with the step limit at 40 ps and at 20 ps |
+| `make step-check` | the SFDR bench at typ with the step limit at 80 ps and at 40 ps |
+| `make datasheet RUN=build/signoff` | the datasheet and its plots from the last whole sign-off run |
 | `make crossings` | each block's shortest bench and sfdr at the crossings, written to `doc/crossings.md` |
 | `make model CORNER=slow` | the model bench at one corner: characterisation, model and transistor SFDR |
 | `make spectra` | the model's spectra at 11 tones and every corner, written to `doc/spectra.md` |
@@ -151,7 +159,7 @@ The testbench drives a 1.875 MHz full-scale tone (three periods in a 32-sample r
 
 The flow times the block at 50 ns at both Liberty corners (CORNERS = slow fast) with a 5% derate, early and late, 0.2 ns of setup and 0.05 ns of hold uncertainty, and a fifth of the period outside the block on every port. It runs on two threads and takes about two minutes. On this revision it gave 0 routing violations, 28.897 ns of setup slack (slow) and 0.128 ns of hold slack (fast).
 
-The bench needs `model/snotrack_th.sv`, which is not built yet, so `make seq-bench` stops at the compile until the model is in. The planted fault valid_counter_short declares the start counter one bit short, so valid never rises, and logic_bench must catch it.
+The planted fault valid_counter_short declares the start counter one bit short, so valid never rises, and logic_bench catches it.
 
 ## Repository
 
@@ -167,4 +175,4 @@ The bench needs `model/snotrack_th.sv`, which is not built yet, so `make seq-ben
 | `flow/` | the OpenROAD flow settings, constraints and script for the sequencer |
 | `tests/` | tests of the measurements and the model, the sequencer's testbenches in `tests/seq/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes, the design review, the crossings record, the model guide and its spectra, and the layout picture |
+| `doc/` | the datasheet with its plots, design notes, the design review, the crossings record, the model guide and its spectra, and the layout picture |

@@ -78,7 +78,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The aperture bench took 4.8 CPU-minutes a mismatch sample** (500 ns of two instances at a 20 ps step, four warm-up cycles). Its clock now starts low, so the operating point is the hold state with the enable latch open and every bootstrap capacitor charged, and one warm-up cycle replaces four. The step limit is 40 ps, because the skew is a difference between two instances on one time grid. The six held samples are unchanged. Seeds 1, 2, 3 and 7 at typ read -2.362, -1.832, -0.199 and -0.515 ps before and -2.364, -1.840, -0.186 and -0.515 ps after. A sample costs 1.6 to 2.5 CPU-minutes with the load of the machine, against 4.8 before (seed 7 took 321 s before and 141 s after, run side by side).
 - **The output common mode of aperture sample 7 is not settled at the first measured sample** (aperture at typ, schematic core). Started in hold, it reads 10.3 mV there and 13.3 mV at the sixth sample. The earlier bench, started with clk high, read 8.6 mV after four warm-up cycles and 10.7 mV at its sixth sample. The drift comes from the hold stage under mismatch. With the extracted core in the sign-off run, the ten samples stay within 8.1 mV, so the row common_mode_aperture holds, with little margin, and the drift is not mended.
 - **The sfdr bench found no operating point at slow_cold with the input common mode at vdd/2 + 0.1 V** (make crossings): gmin stepping, source stepping and the transient fallback all failed, with gmin, source-step and iteration counts raised too, and with the tone written as a B source as in func. After the OTA change func lost its operating point there as well. The bench fixture now adds the shift to the source through a 20 ns ramp, so every operating point is solved at vdd/2, and no bench measures before 60 ns. In the crossings run the case reads 89.8 dBc and 4.4 mV of common-mode error in sfdr, and 0.44 %FS in func. A row of the project's own (sfdr_input_high) keeps it.
-- **Start-up, stress and settling ran at step limits finer than their figures need** (sign-off cost 207.6 CPU-minutes). Against the old limits at one corner each: startup at 200 ps gave the same ready time as at 50 ps (347.05 ns at typ) with 45% of the time points; vstress at 50 ps the same worst device and value as at 20 ps (1.3788 V at fast) in half the time; settle at 50 ps 10.783 ns against 10.784 ns at 20 ps (typ) in half the time; feedthrough at 50 ps -93.039 dB against -93.045 dB at 20 ps (fast) in 55% of the time; aperture at 80 ps skews within 0.002 ps of those at 40 ps on seeds 1 to 3 (typ) in 70% of the time; func at 100 ps 0.4063 %FS as at 50 ps (typ) in 70% of the time.
+- **Start-up, stress and settling ran at step limits finer than their figures need** (sign-off cost 207.6 CPU-minutes in the run before, 172.0 after, with the model bench added). Against the old limits at one corner each: startup at 200 ps gave the same ready time as at 50 ps (347.05 ns at typ) with 45% of the time points; vstress at 50 ps the same worst device and value as at 20 ps (1.3788 V at fast) in half the time; settle at 50 ps 10.783 ns against 10.784 ns at 20 ps (typ) in half the time; feedthrough at 50 ps -93.039 dB against -93.045 dB at 20 ps (fast) in 55% of the time; aperture at 80 ps skews within 0.002 ps of those at 40 ps on seeds 1 to 3 (typ) in 70% of the time; func at 100 ps 0.4063 %FS as at 50 ps (typ) in 70% of the time.
 - **The SFDR run took 6 to 8.5 minutes on the extracted core** (sign-off run, eight runs sharing 8 cores), against the 5-minute aim. The 40 ps step limit bound most steps (63000 time points over 1800 ns), and the device evaluation took 88% of the time, so the time goes with the number of Newton iterations. An 80 ps limit with reltol=3e-4 gave 88.56, 77.95 and 90.86 dBc at typ, slow and slow_cold against 88.55, 78.13 and 91.19 dBc at 40 ps and reltol=1e-4, with 36000 time points, in about 60% of the time (290 to 330 s against 509 s at slow_cold, six runs sharing the machine). 80 against 40 ps at reltol=1e-4 moved the SFDR by 0.12 dB at typ and 0.22 dB at slow_cold. reltol=1e-3 moved it by 1.5 dB at typ and was not kept. Run alone with one other run on the machine (`make sim BENCH=sfdr`, typ), the SFDR run now takes 279 s, within the 5-minute aim.
 - **signoff refused the row common_mode_input_low** ("the deck of bench func never uses {input_cm_shift}"), although the B sources of func read {vdd/2 + input_cm_shift}. signoff reads an expression after "=" only up to its first space. The B sources of func, settle and track_bw now write it without spaces.
 
@@ -97,3 +97,5 @@ Figures in this section come from the model benches at the corner named, on the 
 - **The overdrive operating point for the slew rate converged to a wrong state at slow_cold** for one sign of drive (1.5 uA of output current against 178 uA for the other). The amplifier is symmetric, so the bench drives one way only.
 - **A fit to eight samples of frozen charge was too coarse to use.** A sampler deck that read the charge after each phi1e edge took 120 CPU-s at a 1e-4 tolerance, and samples eight periods apart still differed by 5 to 40 uV, so the fitted HD2 and HD3 changed sign with the number of warm-up cycles. It was not kept.
 - **The model misses the transistor SFDR by 6.1 dB at slow_cold** (84.8 against 90.9 dBc, model bench). In the transistor bench the charge frozen on x has an HD3 of -87.6 dBc, 146 degrees from the phase that a compressing cubic gives, and it cancels most of the hold stage's own HD3 (-87.2 dBc from the DC sweep), so the held output reads -94.2 dBc. The model's track delay gives only -94 dBc there, so nothing cancels the hold stage. Sampling eight DC levels showed no static cause (-135 dBc), so the charge comes from the sampling instant and depends on the slope. It is not modelled, and the row model_agreement stays open at slow_cold.
+
+- **The model missed the transistor SFDR by 19.6 dB at slow_cold in the clean-clone CI run** (model 71.3 dBc, HD2-limited, against 90.9 dBc). Between the model bench runs above and that run, the bench fixture gained two 0 V sources that ramp the input common mode, and the hold deck includes the fixture. Its DC sweep at slow_cold, which already needed a looser tolerance and a servo gain of 3 to converge, then settled on a transfer with hold_k2 of -0.0048 and 0.2 mV of offset, against 2.5e-5 and -1 uV before, while typ, slow and fast kept their figures within 0.01 dB. The sweep is not mended yet, and the row model_agreement stays open.
