@@ -10,8 +10,10 @@ import re
 import statistics
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "measure"))
+import model_fit  # noqa: E402
+
 CORNERS = ["typ", "slow", "slow_cold", "fast"]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class DatasheetError(Exception):
@@ -35,19 +37,16 @@ def read_values(run):
 
 def read_figures(folder, names):
     """The named 'name = value' figures that a run printed in its logs."""
-    found = {}
+    text = ""
     for log in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, log)
         if os.path.isfile(path):
             with open(path) as handle:
-                for line in handle:
-                    match = FIGURE.match(line)
-                    if match and match[1] in names:
-                        found[match[1]] = float(match[2])
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise DatasheetError(f"{folder}: no {', '.join(missing)} in its logs")
-    return found
+                text += handle.read() + "\n"
+    try:
+        return model_fit.read_values(text, names)
+    except model_fit.MeasurementError as error:
+        raise DatasheetError(f"{folder}: {error}") from None
 
 
 def row(values, name, wheres=None):

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "measure"))
+import model_fit  # noqa: E402
 import spectrum  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -89,12 +90,7 @@ def hold_settling(top, out):
     edge = 275.05e-9
     figure, axes = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
-        path = os.path.join(run_folder(top, "settle", corner), "settle_wave.txt")
-        if not os.path.isfile(path):
-            raise PlotError(f"no waveform file {path}")
-        data = np.loadtxt(path, skiprows=1)
-        if data.ndim != 2 or data.shape[1] != 2 or len(data) < 100:
-            raise PlotError(f"{path}: expected time and differential output")
+        data = model_fit.read_columns(os.path.join(run_folder(top, "settle", corner), "settle_wave.txt"), 2)
         time, output = data[:, 0], data[:, 1]
         final = np.interp(edge + 300e-9, time, output)
         window = (time >= edge) & (time <= edge + 40e-9)
@@ -117,7 +113,7 @@ def main(argv=None):
         output_spectrum(arguments.run, os.path.join(arguments.out, "datasheet_spectrum.png"))
         track_gain(arguments.run, os.path.join(arguments.out, "datasheet_track_gain.png"))
         hold_settling(arguments.run, os.path.join(arguments.out, "datasheet_settling.png"))
-    except (PlotError, spectrum.MeasurementError, OSError, ValueError) as error:
+    except (PlotError, spectrum.MeasurementError, model_fit.MeasurementError, OSError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0
