@@ -43,7 +43,7 @@ All figures below come from the `.ci/run` of revision 56dd085 on a clean clone (
 | the same with the input common mode at vdd/2 - 0.1 V (project row) | func | | | 3.9 | |
 | the same over 15 mismatch samples (at most 10 mV) | sfdr, aperture | 6.1 | | | |
 | aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 0.51 | | | |
-| model SFDR against the transistors (at most 3 dB) | model | 1.26 | 0.20 | 19.6 | 0.57 |
+| model SFDR against the extracted-core transistors (at most 3 dB) | model | 1.26 | 0.20 | 19.6 | 0.57 |
 | power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 22.7 uA |
 
 The noise splits into about 139 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ and 70 C (β = 0.83). The SFDR stays HD3-limited at slow, where the hold stage sets it, and the sfdr bench prints the HD3 of the charge frozen on the x nodes (sampled_hd3_dbc) beside that of the held output, so you can tell the track path from the hold stage. The vstress bench raises en at four phases of one clock period (255, 270, 282 and 294 ns, both halves of the clock) and keeps the worst device of the four runs. At slow_cold the transient benches func, sfdr, track_bw and feedthrough reach their first operating point only through ngspice's transient fallback (a signoff note). Their warm-up cycles settle it, and the common-mode rows check the state at the first measured sample.

@@ -80,7 +80,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The sfdr bench found no operating point at slow_cold with the input common mode at vdd/2 + 0.1 V** (make crossings): gmin stepping, source stepping and the transient fallback all failed, with gmin, source-step and iteration counts raised too, and with the tone written as a B source as in func. After the OTA change func lost its operating point there as well. The bench fixture now adds the shift to the source through a 20 ns ramp, so every operating point is solved at vdd/2, and no bench measures before 60 ns. In the crossings run the case reads 89.8 dBc and 4.4 mV of common-mode error in sfdr, and 0.44 %FS in func. A row of the project's own (sfdr_input_high) keeps it.
 - **Start-up, stress and settling ran at step limits finer than their figures need** (sign-off cost 207.6 CPU-minutes in the run before, 172.0 after, with the model bench added). Against the old limits at one corner each: startup at 200 ps gave the same ready time as at 50 ps (347.05 ns at typ) with 45% of the time points; vstress at 50 ps the same worst device and value as at 20 ps (1.3788 V at fast) in half the time; settle at 50 ps 10.783 ns against 10.784 ns at 20 ps (typ) in half the time; feedthrough at 50 ps -93.039 dB against -93.045 dB at 20 ps (fast) in 55% of the time; aperture at 80 ps skews within 0.002 ps of those at 40 ps on seeds 1 to 3 (typ) in 70% of the time; func at 100 ps 0.4063 %FS as at 50 ps (typ) in 70% of the time.
 - **The SFDR run took 6 to 8.5 minutes on the extracted core** (sign-off run, eight runs sharing 8 cores), against the 5-minute aim. The 40 ps step limit bound most steps (63000 time points over 1800 ns), and the device evaluation took 88% of the time, so the time goes with the number of Newton iterations. An 80 ps limit with reltol=3e-4 gave 88.56, 77.95 and 90.86 dBc at typ, slow and slow_cold against 88.55, 78.13 and 91.19 dBc at 40 ps and reltol=1e-4, with 36000 time points, in about 60% of the time (290 to 330 s against 509 s at slow_cold, six runs sharing the machine). 80 against 40 ps at reltol=1e-4 moved the SFDR by 0.12 dB at typ and 0.22 dB at slow_cold. reltol=1e-3 moved it by 1.5 dB at typ and was not kept. Run alone with one other run on the machine (`make sim BENCH=sfdr`, typ), the SFDR run now takes 279 s, within the 5-minute aim.
-- **signoff refused the row common_mode_input_low** ("the deck of bench func never uses {input_cm_shift}"), although the B sources of func read {vdd/2 + input_cm_shift}. signoff reads an expression after "=" only up to its first space. The B sources of func, settle and track_bw now write it without spaces.
+- **signoff refused the row common_mode_input_low** ("the deck of bench func never uses {input_cm_shift}"), although the B sources of func read {vdd/2 + input_cm_shift}. signoff reads an expression after "=" only up to its first space. The shift now lives in the bench fixture, as the PWL of a voltage source, and the benches' own sources no longer name it.
 
 ## Model
 
