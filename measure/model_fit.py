@@ -97,6 +97,12 @@ def closed_loop(drive, output, beta):
     if not 0 < beta <= 1:
         raise MeasurementError(f"feedback factor {beta} is outside (0, 1]")
     drive, output = np.asarray(drive, dtype=float), np.asarray(output, dtype=float)
+    # A sweep point that converged to another state shows as an output that does not rise with
+    # the drive, even where its held level still sorts into place among its neighbours.
+    order = np.argsort(drive, kind="stable")
+    steps = np.diff(drive[order]) > 0
+    if np.any(np.diff(output[order])[steps] <= 0):
+        raise MeasurementError("the amplifier output does not rise with the drive at every point of the sweep")
     return output + drive / beta, output
 
 

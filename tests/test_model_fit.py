@@ -127,13 +127,29 @@ def test_hold_polynomial_needs_the_whole_span():
         model_fit.hold_polynomial(held, out, 0.45)
 
 
+def test_closed_loop_refuses_a_point_from_another_state():
+    # one point of the falling half read 1.2 mV at -3 mV of drive, as a sweep at slow_cold once did;
+    # its held level still sorts between its neighbours, so only the drive order shows it
+    drive, output = amplifier_sweep()
+    output = output.copy()
+    point = int(np.argmin(np.abs(drive + 3e-3)))
+    output[point] = -1.2e-3
+    with pytest.raises(MeasurementError):
+        model_fit.closed_loop(drive, output, 0.8)
+    with pytest.raises(MeasurementError):
+        model_fit.closed_loop(drive[::-1], output[::-1], 0.8)
+
+
 def test_hold_polynomial_refuses_a_fold():
     drive, output = amplifier_sweep()
     output = output.copy()
     output[150] = output[170]
-    held, out = model_fit.closed_loop(drive, output, 0.8)
+    # the held levels as closed_loop forms them, without its own check of the drive order
+    held = output + drive / 0.8
     with pytest.raises(MeasurementError):
-        model_fit.hold_polynomial(held, out, 0.45)
+        model_fit.hold_polynomial(held, output, 0.45)
+    with pytest.raises(MeasurementError):
+        model_fit.closed_loop(drive, output, 0.8)
 
 
 def test_closed_loop_refuses_a_bad_feedback_factor():
