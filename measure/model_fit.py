@@ -143,3 +143,54 @@ def sampled_noise(temperature_c, capacitance, beta):
     if capacitance <= 0 or not 0 < beta <= 1:
         raise MeasurementError("the sampled noise needs a positive capacitance and a feedback factor in (0, 1]")
     return math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / (beta * capacitance))
+
+
+def periodic_wave(phase, value):
+    """A record over one period of a tone as a function of its phase: the phases folded into
+    [0, 2 pi), sorted, and the derivative against the phase. Fewer than 16 points, or phases
+    that do not span most of a period, fail."""
+    phase, value = np.asarray(phase, dtype=float), np.asarray(value, dtype=float)
+    if len(phase) < 16 or len(phase) != len(value) or not np.all(np.isfinite(value)):
+        raise MeasurementError("a periodic record needs at least 16 finite points")
+    folded = np.mod(phase, 2 * np.pi)
+    order = np.argsort(folded)
+    folded, value = folded[order], value[order]
+    if np.max(np.diff(np.concatenate([folded, [folded[0] + 2 * np.pi]]))) > 0.2:
+        raise MeasurementError("the record leaves a gap of more than 0.2 rad in the period")
+    slope = np.gradient(value, folded)
+    return folded, value, slope
+
+
+def sampling_terms(phases, frozen, wave, amplitude, omega):
+    """The charge that one side freezes, beyond what its track response gives at that instant.
+
+    phases: tone phase at each sampling instant; frozen: the side's frozen charge at each, in any
+    linear scale; wave: periodic_wave of the side's track response (a - x) to the same tone;
+    amplitude: the side's signed tone amplitude; omega: the tone's angular frequency.
+    Fits frozen = c + g T + h T' + g (a2 u^2 + a3 u^3 + u' (d1 u + d2 u^2)) with u = amplitude
+    sin(phase), u' its slope, T the track response at the phase and T' its phase derivative
+    (which takes up any difference in delay), and returns a2, a3, d1 and d2: a charge error that
+    goes with the level, and a sampling instant that moves with it. At one tone, u'^2 is a
+    constant less omega^2 u^2, so a slope-squared term is not told apart from the level terms."""
+    phases, frozen = np.asarray(phases, dtype=float), np.asarray(frozen, dtype=float)
+    if len(phases) != len(frozen) or len(phases) < 12 or not np.all(np.isfinite(frozen)):
+        raise MeasurementError(f"{len(frozen)} frozen samples are too few, or not all finite")
+    if amplitude == 0 or omega <= 0:
+        raise MeasurementError("no tone to fit against")
+    grid, value, slope = wave
+    folded = np.mod(phases, 2 * np.pi)
+    track = np.interp(folded, grid, value, period=2 * np.pi)
+    track_slope = np.interp(folded, grid, slope, period=2 * np.pi)
+    s, c = np.sin(phases), np.cos(phases)
+    columns = np.column_stack([np.ones_like(s), track, track_slope, s ** 2, s ** 3, s * c, s ** 2 * c])
+    scale = np.max(np.abs(columns), axis=0)
+    solution, _, rank, _ = np.linalg.lstsq(columns / scale, frozen, rcond=None)
+    if rank < columns.shape[1]:
+        raise MeasurementError("the sampling phases do not fix the sampling terms")
+    solution = solution / scale
+    gain = solution[1]
+    if gain == 0:
+        raise MeasurementError("the frozen charge does not follow the track response")
+    k2, k3, m1, m2 = solution[3:] / gain
+    return {"a2": k2 / amplitude ** 2, "a3": k3 / amplitude ** 3,
+            "d1": m1 / (amplitude ** 2 * omega), "d2": m2 / (amplitude ** 3 * omega)}

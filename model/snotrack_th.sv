@@ -12,6 +12,9 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
   real switch_p0 = 60.0, switch_p1 = 0.0, switch_p2 = 0.0, switch_p3 = 0.0, switch_p4 = 0.0;
   real switch_n0 = 60.0, switch_n1 = 0.0, switch_n2 = 0.0, switch_n3 = 0.0, switch_n4 = 0.0;
   real aperture_s = 50e-12;
+  // charge error a2 u^2 + a3 u^3 of each side, and the move d1 u + d2 u^2 of its sampling instant
+  real sampling_p_a2 = 0.0, sampling_p_a3 = 0.0, sampling_p_d1 = 0.0, sampling_p_d2 = 0.0;
+  real sampling_n_a2 = 0.0, sampling_n_a3 = 0.0, sampling_n_d1 = 0.0, sampling_n_d2 = 0.0;
   real hold_delay_s = 0.5e-9;
   real loop_gain = 120.0;
   real hold_k2 = 0.0, hold_k3 = 0.0, hold_k4 = 0.0, hold_k5 = 0.0;
@@ -30,6 +33,7 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
   integer loaded;
   real track_p, track_n;
   real last_time, last_inp, last_inn;
+  real input_time, input_p, input_n, before_time, before_p, before_n;
   real sampled, target, start_level;
   real hold_start;
   logic tracking = 1'b0;
@@ -53,6 +57,14 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
     else if (name == "switch_n3") switch_n3 = value;
     else if (name == "switch_n4") switch_n4 = value;
     else if (name == "aperture_s") aperture_s = value;
+    else if (name == "sampling_p_a2") sampling_p_a2 = value;
+    else if (name == "sampling_p_a3") sampling_p_a3 = value;
+    else if (name == "sampling_p_d1") sampling_p_d1 = value;
+    else if (name == "sampling_p_d2") sampling_p_d2 = value;
+    else if (name == "sampling_n_a2") sampling_n_a2 = value;
+    else if (name == "sampling_n_a3") sampling_n_a3 = value;
+    else if (name == "sampling_n_d1") sampling_n_d1 = value;
+    else if (name == "sampling_n_d2") sampling_n_d2 = value;
     else if (name == "hold_delay_s") hold_delay_s = value;
     else if (name == "loop_gain") loop_gain = value;
     else if (name == "hold_k2") hold_k2 = value;
@@ -127,6 +139,20 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
     last_inn = inn;
   endtask
 
+  // Charge that one side freezes beyond its track level, from its level u and slope du/dt at the
+  // sampling instant: a2 u^2 + a3 u^3, and the slope times the move of the instant, d1 u + d2 u^2
+  function automatic real sampling_error(input real a2, input real a3, input real d1, input real d2,
+                                         input real level, input real slope);
+    real u;
+    u = level - input_cm;
+    return u * u * (a2 + a3 * u) + slope * u * (d1 + d2 * u);
+  endfunction
+
+  // Slope of an input from its last two distinct instants
+  function automatic real input_slope(input real now_value, input real then_value);
+    return input_time > before_time ? (now_value - then_value) / (input_time - before_time) : 0.0;
+  endfunction
+
   // Static transfer of the hold stage against the held level
   function automatic real hold_transfer(input real level);
     real held;
@@ -163,6 +189,12 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
     last_time = 0.0;
     last_inp = input_cm;
     last_inn = input_cm;
+    input_time = 0.0;
+    before_time = 0.0;
+    input_p = input_cm;
+    input_n = input_cm;
+    before_p = input_cm;
+    before_n = input_cm;
     outp = 0.0;
     outn = 0.0;
     if (en) drive_outputs(0.0);
@@ -193,8 +225,18 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
     end
   end
 
-  // Input changes while tracking
+  // Input changes: the last two distinct instants for the slope, and the track while tracking
+  // Both inputs can change in one time step, so a second change at the same instant only
+  // updates the latest values.
   always @(inp or inn) begin
+    if ($realtime * PS > input_time) begin
+      before_time = input_time;
+      before_p = input_p;
+      before_n = input_n;
+      input_time = $realtime * PS;
+    end
+    input_p = inp;
+    input_n = inn;
     if (tracking) track_to_now();
   end
 
@@ -205,7 +247,9 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
       if (tracking) begin
         track_to_now();
         tracking = 1'b0;
-        sampled = (track_p - track_n) + noise_sampled_v * gaussian();
+        sampled = (track_p + sampling_error(sampling_p_a2, sampling_p_a3, sampling_p_d1, sampling_p_d2, inp, input_slope(input_p, before_p)))
+                - (track_n + sampling_error(sampling_n_a2, sampling_n_a3, sampling_n_d1, sampling_n_d2, inn, input_slope(input_n, before_n)))
+                + noise_sampled_v * gaussian();
         target = hold_transfer(sampled) + noise_hold_v * gaussian();
         start_level = 0.0;
         cycle = cycle + 1;

@@ -25,6 +25,9 @@ TONE_HZ = 141.875e6
 AMPLITUDE = 0.4
 HOLD_SPAN = 0.45
 DRIVE_SPAN = 8e-3
+SAMPLE_SKIP = 4
+SAMPLE_COUNT = 16
+FROZEN_READ = 10e-9
 SPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                          r"no such vector|unable to open|undefined parameter|could not find", re.I)
 MODEL_SOURCES = ["model/snotrack_th.sv", "model/snotrack_th_tb.sv"]
@@ -107,32 +110,50 @@ def track_start(phase):
     return 25e-9 + phase * PERIOD
 
 
+# The outputs in place of the amplifier: held at vdd/2, or in hold a transconductor that holds each
+# x node at vcmi as the amplifier's virtual ground does, with a 1 pF load and 100 kohm to vdd/2.
+# Without it x swings by about 0.17 V in hold, and the junction capacitance on x bent the reading
+# by 0.2% per volt squared on each side.
+FIXED_OUTPUTS = ["voutp outp 0 {vdd/2}", "voutn outn 0 {vdd/2}"]
+VIRTUAL_GROUND = ["vhalf half 0 {vdd/2}"] + [
+    line for side in "pn" for line in (
+        f"bground_{side} 0 out{side} i = 1e-3*tanh(10*(v(vcmi) - v(x{side})))*0.5*(1 + tanh(20*(v(phi2) - {{vdd/2}})))",
+        f"cground_{side} out{side} 0 1p",
+        f"rground_{side} out{side} half 100k")]
+
+
+def sampler_lines(clock, tone_start, outputs):
+    """The sampler, its switches and the clock generator on a 50 ohm tone source, with the
+    outputs as given in place of the amplifier."""
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "venable en 0 {vdd}",
+        f"vclock clocksource 0 {clock}",
+        "rclock clocksource clk 50",
+        "xclkgen clk en phi1 phi1b phi1e phi2 phi2b vdd 0 snotrack_clkgen",
+        f"vtone_p sourcep 0 sin({{vdd/2}} {AMPLITUDE / 2} {TONE_HZ:.8g} {tone_start:.6g} 0 0)",
+        f"vtone_n sourcen 0 sin({{vdd/2}} {-AMPLITUDE / 2} {TONE_HZ:.8g} {tone_start:.6g} 0 0)",
+        "rsource_p sourcep inp 50",
+        "rsource_n sourcen inn 50",
+        "xsampler inp inn ap an xp xn phi1 phi1b vdd 0 snotrack_sampler",
+        "xswitches ap an xp xn outp outn vcmi phi1 phi1b phi1e phi2 phi2b vdd 0 snotrack_switches",
+        "* vcmi at 2/10 of vdd as the bias divider sets it",
+        "vcmi vcmi 0 {vdd/5}",
+        *outputs,
+        ".csparam half={vdd/2}",
+    ]
+    lines += wire_loads({net: net for net in ("xp", "xn", "ap", "an", "phi1", "phi1b", "phi1e", "phi2", "phi2b", "vcmi", "inp", "inn")})
+    return lines
+
+
 def track_deck(corner):
     """Track phase 0 settles the phases, and phase 1 tracks a full-scale tone. It is read in the last
     period before the falling clock edge, because at slow_cold S1 turns on only about 15 ns into track."""
     stop = track_start(1) + 25.5e-9
     lines = deck_start(corner, f"Track path at {corner.name}")
-    lines += [
-        ".option method=gear reltol=1e-5 vntol=1e-8 trtol=1",
-        "vsupply vdd 0 {vdd}",
-        "venable en 0 {vdd}",
-        "* clock low first, so that the operating point is the hold state",
-        "vclock clocksource 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)",
-        "rclock clocksource clk 50",
-        "xclkgen clk en phi1 phi1b phi1e phi2 phi2b vdd 0 snotrack_clkgen",
-        f"vtone_p sourcep 0 sin({{vdd/2}} {AMPLITUDE / 2} {TONE_HZ:.8g} {track_start(1):.6g} 0 0)",
-        f"vtone_n sourcen 0 sin({{vdd/2}} {-AMPLITUDE / 2} {TONE_HZ:.8g} {track_start(1):.6g} 0 0)",
-        "rsource_p sourcep inp 50",
-        "rsource_n sourcen inn 50",
-        "xsampler inp inn ap an xp xn phi1 phi1b vdd 0 snotrack_sampler",
-        "xswitches ap an xp xn outp outn vcmi phi1 phi1b phi1e phi2 phi2b vdd 0 snotrack_switches",
-        "* vcmi at 2/10 of vdd as the bias divider sets it, and the outputs at vdd/2",
-        "vcmi vcmi 0 {vdd/5}",
-        "voutp outp 0 {vdd/2}",
-        "voutn outn 0 {vdd/2}",
-        ".csparam half={vdd/2}",
-    ]
-    lines += wire_loads({net: net for net in ("xp", "xn", "ap", "an", "phi1", "phi1b", "phi1e", "phi2", "phi2b", "vcmi", "inp", "inn")})
+    lines += [".option method=gear reltol=1e-5 vntol=1e-8 trtol=1",
+              "* clock low first, so that the operating point is the hold state"]
+    lines += sampler_lines("pulse(0 {vdd} 25n 100p 100p 24.9n 50n)", track_start(1), FIXED_OUTPUTS)
     lines += [
         ".control",
         "save v(sourcep) v(sourcen) v(ap) v(an) v(xp) v(xn) v(clk) v(phi1e) v(phi2)",
@@ -155,7 +176,52 @@ def track_figures(corner, text):
     time_, source_p, source_n, a_p, a_n, x_p, x_n = data[window].T
     delays = {"p": model_fit.delay_polynomial(time_, source_p - corner.vdd / 2, a_p - x_p, 2),
               "n": model_fit.delay_polynomial(time_, source_n - corner.vdd / 2, a_n - x_n, 2)}
-    return values, delays
+    # the last period alone, as a function of the tone's phase, for the sampling deck
+    last = time_ < start + 1 / TONE_HZ
+    phase = 2 * math.pi * TONE_HZ * (time_[last] - track_start(1))
+    waves = {"p": model_fit.periodic_wave(phase, (a_p - x_p)[last]),
+             "n": model_fit.periodic_wave(phase, (a_n - x_n)[last])}
+    return values, delays, waves
+
+
+# Sampling instant: the charge frozen on x against the tone
+
+def sample_deck(corner):
+    """The tone runs through SAMPLE_SKIP + SAMPLE_COUNT falling clock edges, and the charge that
+    each side freezes is read FROZEN_READ after phi1e falls on the output that holds its x node
+    at vcmi. The step limit and tolerance are those of the transistor SFDR bench; 40 ps with a
+    tolerance of 1e-5, or 32 samples, moved the model's SFDR at typ by under 0.1 dB."""
+    stop = 25e-9 + (SAMPLE_SKIP + SAMPLE_COUNT - 1) * PERIOD + FROZEN_READ + 1e-9
+    lines = deck_start(corner, f"Sampling at {corner.name}")
+    lines += [".option method=gear reltol=3e-4 trtol=1",
+              "* clock high first, as in the transistor SFDR bench"]
+    lines += sampler_lines("pulse({vdd} 0 25n 100p 100p 24.9n 50n)", 0.0, VIRTUAL_GROUND)
+    lines += [
+        ".control",
+        "save v(clk) v(phi1e) v(outp) v(outn)",
+        f"tran 80p {stop:.6g} 0 80p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata sample_frozen.txt v(clk) v(phi1e) v(outp) v(outn)",
+        ".endc",
+    ]
+    return lines
+
+
+def sample_figures(corner, aperture, waves):
+    data = model_fit.read_columns(corner.folder / "sample" / "sample_frozen.txt", 5)
+    time_, clock, phase_signal, out_p, out_n = data.T
+    edges = spectrum.falling_edges(time_, clock)
+    if len(edges) < SAMPLE_SKIP + SAMPLE_COUNT:
+        raise BenchError(f"the sampling deck has {len(edges)} falling clock edges, not {SAMPLE_SKIP + SAMPLE_COUNT}")
+    edges = edges[SAMPLE_SKIP:SAMPLE_SKIP + SAMPLE_COUNT]
+    phases = 2 * math.pi * TONE_HZ * (edges + aperture)
+    omega = 2 * math.pi * TONE_HZ
+    terms = {}
+    for side, signal, amplitude in (("p", out_p, AMPLITUDE / 2), ("n", out_n, -AMPLITUDE / 2)):
+        frozen = spectrum.frozen_samples(time_, phase_signal, signal, edges, FROZEN_READ, 22e-9)
+        terms[side] = model_fit.sampling_terms(phases, frozen, waves[side], amplitude, omega)
+    return terms
 
 
 # Hold stage: static transfer, loop, feedthrough, slew and noise
@@ -213,8 +279,9 @@ def hold_deck(corner):
         "print vocm_level vcmi_level",
         "",
         "* open-loop sweep of the amplifier, from the operating point outwards and at a tight tolerance;",
-        "* at slow_cold a point needs more than the 50 Newton iterations that ngspice allows by default",
-        "option reltol=1e-5 vntol=1e-8 itl2=400",
+        "* a point, and the first point of a sweep, can need more than the 50 and 100 Newton iterations",
+        "* that ngspice allows by default, and its fallback, a transient, leaves the 1 MH drive open",
+        "option reltol=1e-5 vntol=1e-8 itl1=400 itl2=400",
         "set wr_singlescale",
         "set wr_vecnames",
         f"dc vdrive 0 {DRIVE_SPAN:.6g} {DRIVE_SPAN / 80:.6g}",
@@ -290,8 +357,8 @@ def hold_figures(corner, text):
 
 # Model parameters
 
-def parameters(corner, track, hold):
-    values, delays = track
+def parameters(corner, track, hold, sampling):
+    values, delays, _ = track
     hold_values, offset, gain, higher, closed_loop_hz, current = hold
     farad = hold_values["sample_farad"]
     beta = hold_values["beta"]
@@ -315,6 +382,7 @@ def parameters(corner, track, hold):
         **{f"switch_p{power}": value for power, value in enumerate(switch["p"])},
         **{f"switch_n{power}": value for power, value in enumerate(switch["n"])},
         "aperture_s": values["aperture"],
+        **{f"sampling_{side}_{name}": value for side in "pn" for name, value in sampling[side].items()},
         "hold_delay_s": max(values["hold_start"] - values["aperture"], 0.0),
         "loop_gain": gain / (1 - gain),
         **{f"hold_k{power}": value for power, value in enumerate(higher, 2)},
@@ -391,9 +459,11 @@ def transistor_sfdr(corner):
 def characterise(corner):
     track_text, track_cpu = run_spice(corner, "track", track_deck(corner), 900)
     track = track_figures(corner, track_text)
+    _, sample_cpu = run_spice(corner, "sample", sample_deck(corner), 900)
+    sampling = sample_figures(corner, track[0]["aperture"], track[2])
     hold_text, hold_cpu = run_spice(corner, "hold", hold_deck(corner), 900)
     hold = hold_figures(corner, hold_text)
-    return parameters(corner, track, hold), track_cpu + hold_cpu
+    return parameters(corner, track, hold, sampling), track_cpu + sample_cpu + hold_cpu
 
 
 def tone_bins(count, low=50e6, high=150e6, tones=11):

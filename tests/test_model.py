@@ -20,7 +20,9 @@ BASE = {
     "vocm": 0.6, "input_cm": 0.6, "source_ohm": 50.0, "sample_farad": 0.6e-12,
     "switch_p0": 50.0, "switch_p1": 0.0, "switch_p2": 0.0, "switch_p3": 0.0, "switch_p4": 0.0,
     "switch_n0": 50.0, "switch_n1": 0.0, "switch_n2": 0.0, "switch_n3": 0.0, "switch_n4": 0.0,
-    "aperture_s": 70e-12, "hold_delay_s": 0.8e-9, "loop_gain": 1e9,
+    "aperture_s": 70e-12,
+    **{f"sampling_{side}_{name}": 0.0 for side in "pn" for name in ("a2", "a3", "d1", "d2")},
+    "hold_delay_s": 0.8e-9, "loop_gain": 1e9,
     "hold_k2": 0.0, "hold_k3": 0.0, "hold_k4": 0.0, "hold_k5": 0.0, "offset_v": 0.0, "feedthrough": 0.0,
     "hold_tau_s": 1.2e-9, "slew_v_per_s": 1e8, "noise_sampled_v": 0.0, "noise_hold_v": 0.0, "seed": 1,
 }
@@ -71,6 +73,31 @@ def test_unequal_switch_slopes_give_hd2_in_either_order(binary, tmp_path):
     assert equal["hd2_dbc"] < -130
     assert first["hd2_dbc"] == pytest.approx(second["hd2_dbc"], abs=0.1)
     assert first["hd2_dbc"] > -100
+
+
+@pytest.mark.parametrize("a3", [0.01, -0.02])
+def test_sampling_cubic_sets_hd3(binary, tmp_path, a3):
+    # a3 u^3 on each side, u = v/2, is a3 v^3 / 4 across, which gives HD3 = |a3| A^2 / 16
+    figures = run(binary, tmp_path, {"sampling_p_a3": a3, "sampling_n_a3": a3})
+    assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(abs(a3) * 0.16 / 16), abs=0.2)
+
+
+def test_sampling_instant_curvature_sets_hd3(binary, tmp_path):
+    # d2 u^2 u' on each side is d2 v^2 v' / 4 across, which gives HD3 = omega d2 A^2 / 16
+    d2 = 2e-11
+    figures = run(binary, tmp_path, {"sampling_p_d2": d2, "sampling_n_d2": d2})
+    expected = 2 * math.pi * TONE * d2 * 0.16 / 16
+    assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(expected), abs=0.3)
+
+
+def test_sampling_square_on_one_side_gives_hd2_in_either_order(binary, tmp_path):
+    # a2 u^2 on one side only, u = v/2, gives HD2 = |a2| A / 8; equal terms cancel across
+    equal = run(binary, tmp_path, {"sampling_p_a2": 4e-3, "sampling_n_a2": 4e-3})
+    first = run(binary, tmp_path, {"sampling_p_a2": 4e-3})
+    second = run(binary, tmp_path, {"sampling_n_a2": 4e-3})
+    assert equal["hd2_dbc"] < -130
+    assert first["hd2_dbc"] == pytest.approx(20 * math.log10(4e-3 * 0.4 / 8), abs=0.2)
+    assert second["hd2_dbc"] == pytest.approx(first["hd2_dbc"], abs=0.1)
 
 
 def test_sample_taken_at_the_falling_edge(binary, tmp_path):

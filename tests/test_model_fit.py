@@ -186,3 +186,79 @@ def test_polynomial_needs_more_points_than_terms():
     assert model_fit.fit_polynomial([0, 1, 2], [1, 3, 5], 1) == pytest.approx([1, 2])
     with pytest.raises(MeasurementError):
         model_fit.fit_polynomial([0, 1], [1, 3], 2)
+
+
+# Sampling terms: the charge frozen at the sampling instant beyond the track response
+
+SIDE = 0.2
+OMEGA = 2 * np.pi * 141.875e6
+PHASES = 2 * np.pi * 0.09375 * np.arange(16) + 0.3
+
+
+def track_wave(delay=0.05):
+    grid = np.linspace(0, 2 * np.pi, 720, endpoint=False)
+    return model_fit.periodic_wave(grid, 0.99 * SIDE * np.sin(grid - delay) + 2e-5 * np.sin(3 * grid))
+
+
+def frozen_charge(wave, terms, amplitude=SIDE, gain=-0.8, phases=PHASES):
+    u, slope = amplitude * np.sin(phases), amplitude * OMEGA * np.cos(phases)
+    error = terms["a2"] * u ** 2 + terms["a3"] * u ** 3 + slope * u * (terms["d1"] + terms["d2"] * u)
+    track = np.interp(np.mod(phases, 2 * np.pi), wave[0], wave[1], period=2 * np.pi)
+    return 0.6 + gain * (track + error)
+
+
+KNOWN = {"a2": 1e-3, "a3": -2e-3, "d1": 3e-12, "d2": -5e-12}
+
+
+def test_sampling_terms_of_a_known_charge():
+    wave = track_wave()
+    found = model_fit.sampling_terms(PHASES, frozen_charge(wave, KNOWN), wave, SIDE, OMEGA)
+    for name, value in KNOWN.items():
+        assert found[name] == pytest.approx(value, rel=1e-6)
+
+
+def test_sampling_terms_follow_the_sign_of_the_side():
+    # the n side sees the tone inverted: the same charge against -u gives odd terms of the other sign
+    grid, value, _ = track_wave()
+    inverted = model_fit.periodic_wave(grid, -value)
+    frozen = frozen_charge(inverted, KNOWN, amplitude=-SIDE)
+    found = model_fit.sampling_terms(PHASES, frozen, inverted, -SIDE, OMEGA)
+    for name, value in KNOWN.items():
+        assert found[name] == pytest.approx(value, rel=1e-6)
+
+
+def test_sampling_terms_do_not_take_the_track_response():
+    # a charge that is the track response alone, 11 ps later, has no sampling terms beyond the
+    # shift of the response's own third harmonic: each term under -100 dBc of the tone
+    wave = track_wave()
+    frozen = frozen_charge(track_wave(delay=0.06), dict.fromkeys(KNOWN, 0.0))
+    found = model_fit.sampling_terms(PHASES, frozen, wave, SIDE, OMEGA)
+    assert abs(found["a2"]) < 1e-4 and abs(found["a3"]) < 1e-4
+    assert abs(found["d1"]) < 1e-12 and abs(found["d2"]) < 1e-12
+
+
+def test_sampling_terms_need_enough_finite_samples():
+    wave = track_wave()
+    frozen = frozen_charge(wave, KNOWN)
+    with pytest.raises(MeasurementError):
+        model_fit.sampling_terms(PHASES[:8], frozen[:8], wave, SIDE, OMEGA)
+    broken = frozen.copy()
+    broken[3] = np.nan
+    with pytest.raises(MeasurementError):
+        model_fit.sampling_terms(PHASES, broken, wave, SIDE, OMEGA)
+    with pytest.raises(MeasurementError):
+        model_fit.sampling_terms(np.full(16, 0.3), frozen, wave, SIDE, OMEGA)
+
+
+def test_periodic_wave_refuses_a_gap_or_a_garbled_record():
+    grid = np.linspace(0, 2 * np.pi, 100, endpoint=False)
+    with pytest.raises(MeasurementError):
+        model_fit.periodic_wave(grid[:60], np.sin(grid[:60]))
+    with pytest.raises(MeasurementError):
+        model_fit.periodic_wave(grid[:10], np.sin(grid[:10]))
+    values = np.sin(grid)
+    values[5] = np.inf
+    with pytest.raises(MeasurementError):
+        model_fit.periodic_wave(grid, values)
+    folded, value, slope = model_fit.periodic_wave(grid + 2 * np.pi, np.sin(grid))
+    assert np.allclose(value, np.sin(folded)) and np.allclose(slope[5:-5], np.cos(folded[5:-5]), atol=1e-2)
