@@ -178,8 +178,9 @@ limits.
        start-up record ends one sample past the 1000 ns limit. startup runs at a 200 ps
        limit, vstress, settle and feedthrough at 50 ps, each against a finer limit on record
        in the design notes.
-     - The README states the CPU-minutes of the last sign-off run by bench: 172.0 in all
-       with the model bench and the sequencer's flow, within the 200 aimed at.
+     - The README states the CPU-minutes of the last sign-off run by bench: 139.0 in all
+       with the model bench and the sequencer's flow, within the 200 aimed at (172.0 in
+       the run before, with the same sfdr runs on a busier machine).
    * - 21
      - With en in the low half of the clock the first hold starts 30 to 45 ns after en,
        before the bias lines settle, and x dips below ground (1.49 to 1.68 V at fast).
@@ -228,8 +229,11 @@ limits.
        SFDR at slow comes from the static transfer of the hold stage and at the other
        corners from the track path.
      - serious
-     - The model takes the switch resistance, the track pole and the hold stage's static
-       transfer from short decks on the same netlist at the same corner.
-     - Row model_agreement at every corner: within 1.3 dB at typ, slow and fast in the last
-       sign-off run, and open at slow_cold (19.6 dB), where the hold deck's DC sweep settled
-       on a wrong transfer (signoff/pending). Row model_sfdr_typ catches the planted Cb fault.
+     - The model takes the switch resistance, the track pole, the charge frozen at the
+       sampling instant and the hold stage's static transfer from short decks on the same
+       netlist at the same corner. The hold deck's DC sweep gets the Newton iterations that
+       keep every point off ngspice's transient fallback, and its fit refuses a sweep whose
+       output does not rise with the drive.
+     - Row model_agreement at every corner: 1.19, 0.69, 1.29 and 2.32 dB at typ, slow,
+       slow_cold and fast in the last sign-off run. Row model_sfdr_typ catches the planted
+       Cb fault.

@@ -20,7 +20,7 @@ The picture shows the drawn sampler core (115.3 by 58.4 um), made by `make layou
 
 ## Results
 
-All figures below come from the `.ci/run` of revision 56dd085 on a clean clone (2026-12-21), which ran `signoff run` on both configurations. Later revisions change only documents, the datasheet generator and the pending list. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, with its plots.
+All figures below come from the `.ci/run` of revision d8814bb on a clean clone (2026-12-21), which ran `signoff run` on both configurations. Later revisions change only documents. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, with its plots.
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ All figures below come from the `.ci/run` of revision 56dd085 on a clean clone (
 | the same with the input common mode at vdd/2 - 0.1 V (project row) | func | | | 3.9 | |
 | the same over 15 mismatch samples (at most 10 mV) | sfdr, aperture | 6.1 | | | |
 | aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 0.51 | | | |
-| model SFDR against the extracted-core transistors (at most 3 dB) | model | 1.26 | 0.20 | 19.6 | 0.57 |
+| model SFDR against the extracted-core transistors (at most 3 dB) | model | 1.19 | 0.69 | 1.29 | 2.32 |
 | power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 22.7 uA |
 
 The noise splits into about 139 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ and 70 C (β = 0.83). The SFDR stays HD3-limited at slow, where the hold stage sets it, and the sfdr bench prints the HD3 of the charge frozen on the x nodes (sampled_hd3_dbc) beside that of the held output, so you can tell the track path from the hold stage. The vstress bench raises en at four phases of one clock period (255, 270, 282 and 294 ns, both halves of the clock) and keeps the worst device of the four runs. At slow_cold the transient benches func, sfdr, track_bw and feedthrough reach their first operating point only through ngspice's transient fallback (a signoff note). Their warm-up cycles settle it, and the common-mode rows check the state at the first measured sample.
@@ -54,9 +54,9 @@ The noise splits into about 139 uVrms sampled on the x nodes and 104 uVrms from 
 |---|---|---|---|---|---|
 | core track bandwidth (at least 500 MHz) | core_bw | 1485 | 1050 | 900 | 1864 |
 
-`signoff run signoff/snotrack.toml` ended with SIGNOFF OPEN: 38 of its 39 spec items passed, and the one open item is the row model_agreement at slow_cold, which stands in `signoff/pending`. All four planted faults were caught: S4 on phi2 and the Cb bottom plate on vss by function_typ, the same Cb fault by the model's own row model_sfdr_typ, and the sequencer's valid counter one bit short by logic_bench.
+`signoff run signoff/snotrack.toml` ended with SIGNOFF PASS: all 39 of its spec items passed, and `signoff/pending` lists no open item. All four planted faults were caught: S4 on phi2 and the Cb bottom plate on vss by function_typ, the same Cb fault by the model's own row model_sfdr_typ, and the sequencer's valid counter one bit short by logic_bench.
 
-The real-number model `model/snotrack_th.sv` ([doc/model.md](doc/model.md)) is characterised at each corner by two short decks on the same netlist. Its SFDR at 141.875 MHz is within 1.26, 0.20 and 0.57 dB of the transistors at typ, slow and fast. At slow_cold it read 71.3 dBc against 90.9 dBc, because the DC sweep of its hold deck settled on a wrong transfer there (`doc/design_notes.md`, Model). Its 4096-point spectra from 50 to 150 MHz are in [doc/spectra.md](doc/spectra.md), from `make spectra`.
+The real-number model `model/snotrack_th.sv` ([doc/model.md](doc/model.md)) is characterised at each corner by three short decks on the same netlist: the track path, the charge frozen at the sampling instant, and the hold stage. Its SFDR at 141.875 MHz is within 1.19, 0.69, 1.29 and 2.32 dB of the transistors at typ, slow, slow_cold and fast. At slow_cold the two agree in SFDR while their spurs differ: the transistors are HD2-limited (-90.9 dBc, HD3 -94.2) and the model HD3-limited (-89.6 dBc, HD2 -93.6). Its 4096-point spectra from 50 to 150 MHz are in [doc/spectra.md](doc/spectra.md), from `make spectra`.
 
 The sequencer passed its self-checking testbench around the model (logic_bench, 0 failures) and its reset test (logic_reset, 0 unknown outputs). The stock OpenROAD flow routed it with 0 violations, 28.897 ns of setup slack at slow and 0.128 ns of hold slack at fast.
 
@@ -64,20 +64,22 @@ The crossings that CI does not run (fast and hot at 1.08 V, passives against tra
 
 ### Sign-off cost
 
-The CI run took 27 minutes on 8 cores. Summed over every simulation, as the wall time of each single-thread run while eight shared the machine (the sequencer's flow counted twice, for its two threads), it came to 172.0 CPU-minutes, within the 200 CPU-minutes that the sign-off aims at. DRC, LVS and extraction of the core add under a minute. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints this table after a run.
+The CI run took 22 minutes on 8 cores. Summed over every simulation, as the wall time of each single-thread run while eight shared the machine (the sequencer's flow counted twice, for its two threads), it came to 139.0 CPU-minutes, within the 200 CPU-minutes that the sign-off aims at. DRC, LVS and extraction of the core add under a minute. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints this table after a run.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| sfdr | 10 | 62.0 |
-| model, with model_typ and its fault | 6 | 21.4 |
-| aperture | 10 | 18.6 |
-| func, with the two circuit faults | 12 | 15.8 |
-| startup | 4 | 12.6 |
-| vstress | 2 | 8.3 |
-| settle | 4 | 6.3 |
-| track_bw, feedthrough, loop, noise, power, powerdown | 16 | 19.6 |
-| core_bw | 4 | 3.7 |
-| seq_flow, seq_bench with its fault, seq_reset | 4 | 3.8 |
+| sfdr | 10 | 40.4 |
+| model, with model_typ and its fault | 6 | 25.5 |
+| aperture | 10 | 16.2 |
+| func, with the two circuit faults | 12 | 12.0 |
+| startup | 4 | 10.7 |
+| vstress | 2 | 6.4 |
+| settle | 4 | 5.0 |
+| track_bw, feedthrough, loop, noise, power, powerdown | 16 | 16.3 |
+| core_bw | 4 | 3.1 |
+| seq_flow, seq_bench with its fault, seq_reset | 4 | 3.5 |
+
+The ten sfdr runs, unchanged since, took 62.0 CPU-minutes in the clean-clone run of 56dd085 (172.0 in all), so these figures move by up to a third with the load of the machine.
 
 ## Getting started
 

@@ -57,13 +57,13 @@ The file named by `+params=FILE` holds one `name value` line per parameter, in S
 
 The inductors are a short at DC and leave the x nodes to the capacitors in every AC analysis, so the AC analyses see the flip-around loop without the transient that the noise bench needs. The sampled noise uses the relation sqrt(2kT/(beta Cs)), with Cs and beta from the hold deck at the corner's temperature. With the typ figures of Cs and beta at 70 C it gives 138 uVrms, against the 140 uVrms of sampled noise that the noise bench reports there.
 
-Both decks together take 36 to 59 CPU-seconds at a corner.
+The three decks together take 107 to 124 CPU-seconds at a corner, the sampling deck about 90 of them.
 
 ## Benches
 
 | Command | What it runs |
 |---|---|
-| `make model CORNER=slow` | the bench model at one corner: both decks, the model, and the transistor SFDR deck benches/sfdr.sp, composed as signoff composes a deck; it prints sfdr_error_db, model_sfdr_dbc and transistor_sfdr_dbc |
+| `make model CORNER=slow` | the bench model at one corner: the three decks, the model, and the transistor SFDR deck benches/sfdr.sp, composed as signoff composes a deck; it prints sfdr_error_db, model_sfdr_dbc and transistor_sfdr_dbc |
 | `signoff sim signoff/snotrack.toml model_typ --corner typ --samples 0` | the decks and the model alone; it prints sfdr_dbc |
 | `make spectra` | 4096-point spectra at 11 tones from 50 to 150 MHz at every corner, recorded in [spectra.md](spectra.md) |
 | `python3 -m pytest tests/test_model.py tests/test_model_fit.py` | the tests of the model in Icarus and of the fits |
@@ -72,17 +72,19 @@ Every bench exits non-zero when a simulation fails or a figure is missing. The m
 
 ## Agreement with the transistors
 
-The model bench ran at each corner on 2026-12-21 (`signoff sim signoff/snotrack.toml model --corner typ,slow,slow_cold,fast --samples 0`, extracted sampler core, other blocks on the schematic). The row model_agreement allows 3 dB.
+The model bench ran at each corner in the clean-clone `.ci/run` of revision d8814bb on 2026-12-21 (extracted sampler core, other blocks on the schematic). The row model_agreement allows 3 dB.
 
-| Corner | Model SFDR (dBc) | Transistor SFDR (dBc) | Difference (dB) | Decks (CPU-s) | Transistor deck (CPU-s) |
-|---|---|---|---|---|---|
-| typ | 87.30 | 88.56 | 1.26 | 44 | 285 |
-| slow | 77.75 | 77.95 | 0.20 | 36 | 266 |
-| slow_cold | 84.75 | 90.86 | 6.11 | 59 | 301 |
-| fast | 88.08 | 88.65 | 0.57 | 42 | 271 |
+| Corner | Model SFDR (dBc) | Model HD2, HD3 (dBc) | Transistor SFDR (dBc) | Transistor HD2, HD3 (dBc) | Difference (dB) | Decks (CPU-s) | Transistor deck (CPU-s) |
+|---|---|---|---|---|---|---|---|
+| typ | 87.37 | -97.2, -87.4 | 88.56 | -95.8, -88.6 | 1.19 | 107 | 183 |
+| slow | 77.26 | -90.2, -77.3 | 77.95 | -92.6, -77.9 | 0.69 | 110 | 220 |
+| slow_cold | 89.57 | -93.6, -89.6 | 90.86 | -90.9, -94.2 | 1.29 | 124 | 227 |
+| fast | 86.33 | -105.3, -86.3 | 88.65 | -99.1, -88.6 | 2.32 | 118 | 215 |
 
-At four corners the bench costs about 22 CPU-minutes, and model_typ about one. The model itself takes under a second for 32 samples.
+At slow_cold the SFDRs agree while the spurs that set them differ: the transistors' held output is HD2-limited, because the charge frozen on x has an HD3 that cancels most of the hold stage's, and the model cancels less of it and is HD3-limited. At fast the model's HD3 is 2.3 dB above the transistors' at nearly the same phase (218 against 225 degrees).
 
-With the planted fault cb_bottom_to_vss (the Cb bottom plate on vss in the schematic and the drawn core), model_typ reads 29.3 dBc, so the row model_sfdr_typ catches it.
+At four corners the bench costs about 22 CPU-minutes, and model_typ about two. The model itself takes under a second for 32 samples.
 
-The model misses at slow_cold. There the charge frozen on the x nodes has an HD3 of -87.6 dBc in the transistor bench, 146 degrees from the phase of a compressing cubic. The hold stage compresses, with an HD3 of -87.2 dBc from the DC sweep, so the two nearly cancel and the held output reads -94.2 dBc. The track delay of the model gives only -94 dBc of HD3, so nothing cancels the hold stage, and the model reads 84.8 dBc. A DC level sampled through the core shows no such distortion (-135 dBc), so it comes from the sampling instant and depends on the slope of the input. The design notes record the approaches that were tried.
+With the planted fault cb_bottom_to_vss (the Cb bottom plate on vss in the schematic and the drawn core), model_typ reads 32.8 dBc in the same run, so the row model_sfdr_typ catches it.
+
+The sampling deck closed a gap of 6.1 dB at slow_cold, where the model without it read 84.8 dBc against 90.9: there the charge frozen on x cancels most of the hold stage's HD3, and the track delay alone gave no such charge. Its terms are fitted at 141.875 MHz only (design notes, Model).
