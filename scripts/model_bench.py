@@ -190,7 +190,8 @@ def sample_deck(corner):
     """The tone runs through SAMPLE_SKIP + SAMPLE_COUNT falling clock edges, and the charge that
     each side freezes is read FROZEN_READ after phi1e falls on the output that holds its x node
     at vcmi. The step limit and tolerance are those of the transistor SFDR bench; 40 ps with a
-    tolerance of 1e-5, or 32 samples, moved the model's SFDR at typ by under 0.1 dB."""
+    tolerance of 1e-5, or 32 samples, moved the model's SFDR by at most 0.2 dB at typ and
+    slow_cold (design notes, Model)."""
     stop = 25e-9 + (SAMPLE_SKIP + SAMPLE_COUNT - 1) * PERIOD + FROZEN_READ + 1e-9
     lines = deck_start(corner, f"Sampling at {corner.name}")
     lines += [".option method=gear reltol=3e-4 trtol=1",

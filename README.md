@@ -20,7 +20,7 @@ The picture shows the drawn sampler core (115.3 by 58.4 um), made by `make layou
 
 ## Results
 
-All figures below come from the `.ci/run` of revision d8814bb on a clean clone (2026-12-21), which ran `signoff run` on both configurations. Later revisions change only documents. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, with its plots.
+All figures below come from the `.ci/run` of revision d8814bb on a clean clone (2026-12-21), which ran `signoff run` on both configurations. Later revisions change only documents and one comment. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, with its plots.
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
