@@ -98,5 +98,5 @@ Figures in this section come from the model benches at the corner named, on the 
 - **A fit to eight samples of frozen charge was too coarse to use.** A sampler deck that read the charge after each phi1e edge took 120 CPU-s at a 1e-4 tolerance, and samples eight periods apart still differed by 5 to 40 uV, so the fitted HD2 and HD3 changed sign with the number of warm-up cycles. It was not kept.
 - **The model missed the transistor SFDR by 6.1 dB at slow_cold** (84.8 against 90.9 dBc, model bench). In the transistor bench the charge frozen on x has an HD3 of -87.6 dBc, 146 degrees from the phase that a compressing cubic gives, and it cancels most of the hold stage's own HD3 (-87.2 dBc from the DC sweep), so the held output reads -94.2 dBc. The model's track delay gives only -94 dBc there, so nothing cancelled the hold stage. Sampling eight DC levels showed no static cause (-135 dBc), so the charge comes from the sampling instant and depends on the slope. The sampling deck below models it.
 - **The model missed the transistor SFDR by 19.6 dB at slow_cold in the clean-clone CI run of 56dd085** (model 71.3 dBc, HD2-limited, against 90.9 dBc). The hold deck's DC sweep had one point, at -3 mV of drive, that read -1.2 mV of output, on a transfer that is otherwise odd to 1e-9 V; the fit's own check only asked that the output rise with the held level, and that point still sorted into place. At that point Newton iteration did not converge within ngspice's 50 iterations, gmin and source stepping failed, and the transient fallback solved a circuit whose x nodes hang on 1 MH inductors, which do not move in its time, so the output sat near 0 V whatever the drive. At slow the first point of the falling sweep, an operating point with its own limit of 100 iterations, did the same. Both limits are now 400, no point of either sweep at any corner needs the fallback, and the fit refuses a sweep whose output does not rise with the drive. The failure first showed after the bench fixture gained its two 0 V sources, which change no DC solution.
-- **The sampled charge read on a floating x node was bent by its junction capacitance.** The sampling deck runs the tone through 20 clock edges on the sampler, its switches and the clock generator, and the first cut read the charge on x in hold with the a nodes at vdd/2. There x swings by about 0.17 V, the junction capacitance on it is nonlinear, and each side read a square term of -0.2% per volt squared, with the sides 20% apart, so the model's HD2 at typ was -90 dBc against -95.8 dBc in the transistors. The deck now holds each x node at vcmi in hold with a gated transconductor into the output, as the amplifier's virtual ground does, and reads the output: the square terms fell to under 1e-4 and the model's HD2 at typ to -97.2 dBc. With the sampling decks of the CI run of d8814bb rerun alone, a 40 ps step at a tolerance of 1e-5, or 32 samples in place of 16, moved the model's SFDR by 0.06 and 0.20 dB at typ and by 0.12 and 0.10 dB at slow_cold.
+- **The sampled charge read on a floating x node was bent by its junction capacitance.** The sampling deck runs the tone through 20 clock edges on the sampler, its switches and the clock generator, and the first cut read the charge on x in hold with the a nodes at vdd/2. There x swings by about 0.17 V, the junction capacitance on it is nonlinear, and each side read a square term of -0.2% per volt squared, with the sides 20% apart, so the model's HD2 at typ was -90 dBc against -95.8 dBc in the transistors. The deck now holds each x node at vcmi in hold with a gated transconductor into the output, as the amplifier's virtual ground does, and reads the output: at typ the square terms fell to under 1e-4 per volt squared and the model's HD2 to -97.2 dBc. With the sampling decks of the CI run of d8814bb rerun alone, a 40 ps step at a tolerance of 1e-5, or 32 samples in place of 16, moved the model's SFDR by 0.06 and 0.20 dB at typ and by 0.12 and 0.10 dB at slow_cold.
 - **The charge frozen at the sampling instant is fitted at the SFDR tone only.** Each side's frozen charge, beyond its track response at that phase of the tone, is fitted as a2 u² + a3 u³ + u'(d1 u + d2 u²). With one tone, u'² is a constant less ω²u², so a term in the square of the slope cannot be told from the level terms. The frozen charge at slow_cold, read on the floating x node, had an HD3 of -93.6, -97.2 and -88.7 dBc at 61.875, 101.875 and 141.875 MHz, at 209, 192 and 3 degrees, which no single power of the frequency follows; the spectra that the model gives away from 141.875 MHz carry that approximation.
