@@ -5,11 +5,13 @@ import re
 
 import numpy as np
 
+import spectrum
+
 BOLTZMANN = 1.380649e-23
 
 
-class MeasurementError(Exception):
-    pass
+# one error for every measurement, so that a caller catches a bad file from either reader
+MeasurementError = spectrum.MeasurementError
 
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -38,24 +40,7 @@ def read_values(text, names):
 
 def read_columns(path, count):
     """A wrdata file with a header row and count columns of numbers."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError:
-        raise MeasurementError(f"no data file {path}") from None
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != count:
-            raise MeasurementError(f"{path}:{number}: expected {count} columns, got {line!r}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line!r}") from None
-    data = np.array(rows)
-    if len(data) < 2 or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: fewer than two rows, or a value that is not finite")
-    return data
+    return spectrum.read_table(str(path), count, named=True)
 
 
 def fit_polynomial(levels, values, degree):

@@ -13,31 +13,37 @@ class MeasurementError(Exception):
     pass
 
 
-def read_waveform(path):
-    """Read a wrdata file with one time column, the clock and the signal."""
+def read_table(path, count, named):
+    """Read a wrdata file of count columns of numbers, at least two rows and every value finite.
+    named: the first line always names the columns (True), or only when it starts with 'time',
+    as wrdata writes it with wr_vecnames (False)."""
     if not os.path.isfile(path):
-        raise MeasurementError(f"no waveform file {path}")
-    rows = []
+        raise MeasurementError(f"no data file {path}")
     with open(path) as handle:
         lines = handle.read().splitlines()
     if not lines:
         raise MeasurementError(f"{path} is empty")
-
-    # skip the vector-name header that wrdata writes with wr_vecnames
-    start = 1 if lines[0].split() and lines[0].split()[0].lower() == "time" else 0
+    start = 1 if named or (lines[0].split() and lines[0].split()[0].lower() == "time") else 0
+    rows = []
     for number, line in enumerate(lines[start:], start + 1):
         fields = line.split()
-        if len(fields) != 3:
-            raise MeasurementError(f"{path}:{number}: expected time, clock and signal, got {line!r}")
+        if len(fields) != count:
+            raise MeasurementError(f"{path}:{number}: expected {count} columns, got {line!r}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
             raise MeasurementError(f"{path}:{number}: not a number in {line!r}") from None
     data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: a value is not finite")
-    if len(data) < 2 or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasurementError(f"{path}: time must rise over at least two points")
+    if len(data) < 2 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: fewer than two rows, or a value that is not finite")
+    return data
+
+
+def read_waveform(path):
+    """Read a wrdata file with one time column, the clock and the signal."""
+    data = read_table(path, 3, named=False)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time must rise")
     return data[:, 0], data[:, 1], data[:, 2]
 
 
