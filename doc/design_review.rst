@@ -178,9 +178,9 @@ limits.
        start-up record ends one sample past the 1000 ns limit. startup runs at a 200 ps
        limit, vstress, settle and feedthrough at 50 ps, each against a finer limit on record
        in the design notes.
-     - The README states the CPU-minutes of the last sign-off run by bench: 139.0 in all
-       with the model bench and the sequencer's flow, within the 200 aimed at (172.0 in
-       the run before, with the same sfdr runs on a busier machine).
+     - The README states the CPU-minutes of the last two sign-off runs by bench, with the
+       model bench and the sequencer's flow: 200.9 and 139.0 in all for the same benches,
+       as the machine ran slower in the later run, against the 200 aimed at.
    * - 21
      - With en in the low half of the clock the first hold starts 30 to 45 ns after en,
        before the bias lines settle, and x dips below ground (1.49 to 1.68 V at fast).

@@ -20,7 +20,7 @@ The picture shows the drawn sampler core (115.3 by 58.4 um), made by `make layou
 
 ## Results
 
-All figures below come from the `.ci/run` of revision d8814bb on a clean clone (2026-12-21), which ran `signoff run` on both configurations. Later revisions change only documents and one comment. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, with its plots.
+All figures below come from the `.ci/run` of revision a8fe6d3 on a clean clone (2026-12-21), which ran `signoff run` on both configurations; the run of d8814bb before it gave the same figures. Later revisions change only documents. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, with its plots.
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -64,22 +64,22 @@ The crossings that CI does not run (fast and hot at 1.08 V, passives against tra
 
 ### Sign-off cost
 
-The CI run took 22 minutes on 8 cores. Summed over every simulation, as the wall time of each single-thread run while eight shared the machine (the sequencer's flow counted twice, for its two threads), it came to 139.0 CPU-minutes, within the 200 CPU-minutes that the sign-off aims at. DRC, LVS and extraction of the core add under a minute. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints this table after a run.
+The CI run took 31 minutes on 8 cores. Summed over every simulation, as the wall time of each single-thread run while eight shared the machine (the sequencer's flow counted twice, for its two threads), it came to 200.9 CPU-minutes, at the 200 CPU-minutes that the sign-off aims at. The run of d8814bb, with the same benches and decks, took 22 minutes and 139.0 CPU-minutes: the user CPU time of the whole `.ci/run` was 172 and 138 minutes, so the machine ran slower in the later run, and most benches' figures grew with it. DRC, LVS and extraction of the core add under a minute. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints a run's column of this table after it.
 
-| Bench | Runs | CPU-minutes |
+| Bench | a8fe6d3 | d8814bb |
 |---|---|---|
-| sfdr | 10 | 40.4 |
-| model, with model_typ and its fault | 6 | 25.5 |
-| aperture | 10 | 16.2 |
-| func, with the two circuit faults | 12 | 12.0 |
-| startup | 4 | 10.7 |
-| vstress | 2 | 6.4 |
-| settle | 4 | 5.0 |
-| track_bw, feedthrough, loop, noise, power, powerdown | 16 | 16.3 |
-| core_bw | 4 | 3.1 |
-| seq_flow, seq_bench with its fault, seq_reset | 4 | 3.5 |
+| sfdr (10 runs) | 50.7 | 40.4 |
+| model, with model_typ and its fault (6) | 46.3 | 25.5 |
+| aperture (10) | 29.6 | 16.2 |
+| func, with the two circuit faults (12) | 16.6 | 12.0 |
+| startup (4) | 15.5 | 10.7 |
+| vstress (2) | 8.9 | 6.4 |
+| settle (4) | 4.7 | 5.0 |
+| track_bw, feedthrough, loop, noise, power, powerdown (16) | 17.8 | 16.3 |
+| core_bw (4) | 3.0 | 3.1 |
+| seq_flow, seq_bench with its fault, seq_reset (4) | 7.6 | 3.5 |
 
-The ten sfdr runs, unchanged since, took 62.0 CPU-minutes in the clean-clone run of 56dd085 (172.0 in all), so these figures move by up to a third with the load of the machine.
+The model bench runs the transistor SFDR deck at each corner itself, beside the sfdr bench, because its benches share no results; that deck took 14 of its CPU-minutes in the run of d8814bb.
 
 ## Getting started
 
