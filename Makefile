@@ -26,13 +26,20 @@ test: setup pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# KLayout with a temporary folder of its own
+# The kit's PCell library writes $$TMPDIR/<name>_pre.py and deletes it, so two runs that
+# share a TMPDIR (signoff builds its faults side by side) lose each other's file.
+klayout = mkdir -p build/tmp && tmp=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) && \
+	{ TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $(1); \
+	status=$$?; rm -rf $$tmp; exit $$status; }
+
 # drawn sampler core, written to build/layout
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snotrack_sampler.py
+	$(call klayout,layout/snotrack_sampler.py)
 
 # picture of the drawn core for the documents
 layout-png: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snotrack_sampler_png.py
+	$(call klayout,layout/snotrack_sampler_png.py)
 
 signoff:
 	@mkdir -p build; echo "Open items in signoff/pending:"; cat signoff/pending; \
