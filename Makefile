@@ -76,12 +76,15 @@ seq-reset:
 seq-flow:
 	flow/run.sh
 
-# datasheet and its plots from a whole sign-off run, named by RUN_LABEL
+# datasheet and its plots from a whole sign-off run and a crossings run, named by their labels
 RUN ?= build/signoff
 RUN_LABEL ?= the sign-off run in $(RUN)
+CROSSINGS ?= build/crossings
+CROSSINGS_LABEL ?= the crossings run in $(CROSSINGS)
 datasheet:
 	$(PYTHON) scripts/datasheet_plots.py $(RUN)/snotrack --out doc
-	$(PYTHON) scripts/datasheet.py $(RUN)/snotrack $(RUN)/sampler --label "$(RUN_LABEL)" --out doc/datasheet.md
+	$(PYTHON) scripts/datasheet.py $(RUN)/snotrack $(RUN)/sampler $(CROSSINGS) --label "$(RUN_LABEL)" \
+	  --crossings-label "$(CROSSINGS_LABEL)" --out doc/datasheet.md
 
 # model bench at one corner: characterisation, model run and transistor SFDR
 model: layout

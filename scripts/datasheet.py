@@ -14,6 +14,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import model_fit  # noqa: E402
 
 CORNERS = ["typ", "slow", "slow_cold", "fast"]
+COMMON_MODE_ROWS = ["common_mode_func", "common_mode_sfdr", "common_mode_settle", "common_mode_feedthrough",
+                    "common_mode_power", "common_mode_input_low"]
 
 
 class DatasheetError(Exception):
@@ -66,6 +68,39 @@ def spread(values, digits):
     return text
 
 
+def read_crossings(folder):
+    """Row values of a crossings run (make crossings), from the values.csv of each of its groups."""
+    if not os.path.isdir(folder):
+        raise DatasheetError(f"no crossings run in {folder}")
+    groups = sorted(entry for entry in os.listdir(folder) if os.path.isdir(os.path.join(folder, entry)))
+    if not groups:
+        raise DatasheetError(f"{folder} holds no crossings group")
+    values = {}
+    for group in groups:
+        for name, found in read_values(os.path.join(folder, group)).items():
+            values.setdefault(name, {}).update(found)
+    return values
+
+
+def extremes(sources, digits):
+    """Minimum, typical and maximum over several runs, and where each extreme was found.
+
+    sources is a list of (run label, {where: value}); typical is the CI run's typ value."""
+    entries = [(value, where, label) for label, found in sources for where, value in found.items()]
+    if not entries:
+        raise DatasheetError("no values to report")
+    low = min(entries, key=lambda entry: entry[0])
+    high = max(entries, key=lambda entry: entry[0])
+    typical = ""
+    for label, found in sources[:1]:
+        for where in ("typ", "typ temp=70"):
+            if where in found:
+                typical = f"{found[where]:.{digits}f}"
+                break
+    place = f"{low[1]} ({low[2]})" if low[1:] == high[1:] else f"{low[1]} ({low[2]}), {high[1]} ({high[2]})"
+    return [f"{low[0]:.{digits}f}", typical, f"{high[0]:.{digits}f}"], place
+
+
 def samples_of(values):
     return {where: value for where, value in values.items() if "sample" in where}
 
@@ -94,12 +129,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="run folder of signoff/snotrack.toml, such as build/signoff/snotrack")
     parser.add_argument("sampler", help="run folder of signoff/sampler.toml, such as build/signoff/sampler")
+    parser.add_argument("crossings", help="run folder of make crossings, such as build/crossings")
     parser.add_argument("--label", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--crossings-label", required=True, help="the crossings run, as the datasheet names it")
     parser.add_argument("--out", default="doc/datasheet.md")
     arguments = parser.parse_args(argv)
     root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
     try:
-        text = datasheet(arguments.run, arguments.sampler, arguments.label, root)
+        text = datasheet(arguments.run, arguments.sampler, arguments.crossings, arguments.label, arguments.crossings_label, root)
     except (DatasheetError, OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -109,42 +146,50 @@ def main(argv=None):
     return 0
 
 
-def datasheet(run, sampler, label, root):
+def datasheet(run, sampler, crossings, label, crossings_label, root):
     values = read_values(run)
     core = read_values(sampler)
     with open(os.path.join(sampler, "report.json")) as handle:
         core_area = json.load(handle)["figures"]["snotrack_sampler.area_um2"]
 
-    # collect the electrical table
+    # collect the electrical table over the CI run and the crossings run
+    crossing_values = read_crossings(crossings)
     table = []
 
-    def add(name, values_text, unit, source, bench, limit):
-        table.append(f"| {name} | {limit} | {' | '.join(values_text)} | {unit} | {source} | {bench} |")
+    def add(name, names, digits, unit, bench, limit, wheres=None, mismatch=False, crossing=True, source="extracted core"):
+        found = {}
+        for each in names:
+            picked = row(values, each, wheres)
+            found.update(samples_of(picked) if mismatch else picked)
+        sources = [("CI", found)]
+        if crossing:
+            extra = {}
+            for each in names:
+                extra.update(crossing_values.get(each, {}))
+            if extra:
+                sources.append(("crossings", extra))
+        text, place = extremes(sources, digits)
+        table.append(f"| {name} | {limit} | {' | '.join(text)} | {unit} | {source} | {bench} | {place} |")
 
-    add("SFDR, 141.875 MHz, 0.8 Vpp", spread(row(values, "sfdr", CORNERS), 1), "dBc", "extracted core", "sfdr", "at least 58 (stretch 64)")
-    add("SFDR over 5 mismatch samples, typ", spread(samples_of(row(values, "sfdr_mismatch")), 1), "dBc", "extracted core", "sfdr", "at least 58")
-    add("SFDR, input common mode vdd/2 + 0.1 V, slow_cold", spread(row(values, "sfdr_input_high"), 1), "dBc", "extracted core", "sfdr", "at least 58")
-    add("track-mode bandwidth, source to Cs", spread(row(values, "bandwidth", CORNERS), 0), "MHz", "extracted core", "track_bw", "at least 500")
-    add("core bandwidth, drawn core alone", spread(row(core, "core_bandwidth", CORNERS), 0), "MHz", "extracted core", "core_bw", "at least 500")
-    add("hold settling to 0.1% of full scale", spread(row(values, "settling", CORNERS), 1), "ns", "extracted core", "settle", "at most 22")
-    add("hold feedthrough, 140 MHz full scale", spread(row(values, "feedthrough", CORNERS), 1), "dB", "extracted core", "feedthrough", "at most -55")
-    add("largest device voltage, fast", spread(row(values, "stress"), 3), "V", "extracted core", "vstress", "at most 1.42")
-    add("largest device voltage, fast, 70 C", spread(row(values, "stress_hot"), 3), "V", "extracted core", "vstress", "at most 1.42")
-    add("input-referred noise, 70 C", spread(row(values, "noise"), 1), "uVrms", "extracted core", "noise", "at most 200")
-    add("supply power at 20 MS/s, typ", spread(row(values, "power"), 2), "mW", "extracted core", "power", "at most 3.5")
-    add("held-sample error, eight levels", spread(row(values, "function", CORNERS), 2), "%FS", "extracted core", "func", "at most 1")
-    add("held-sample error over 5 mismatch samples", spread(samples_of(row(values, "function_mismatch")), 2), "%FS", "extracted core", "func", "at most 1")
-    add("differential phase margin", spread(row(values, "stability_dm", CORNERS), 1), "deg", "extracted core", "loop", "at least 60")
-    add("common-mode phase margin", spread(row(values, "stability_cm", CORNERS), 1), "deg", "extracted core", "loop", "at least 45")
-    add("start-up, worse of power-up and enable", spread(row(values, "startup", CORNERS), 0), "ns", "extracted core", "startup", "at most 1000")
-    add("aperture-delay sigma, 10 samples", spread(row(values, "aperture"), 2), "ps", "extracted core", "aperture", "stretch, at most 1")
-    common = {}
-    for name in ("common_mode_func", "common_mode_sfdr", "common_mode_settle", "common_mode_feedthrough"):
-        for where, value in row(values, name, CORNERS).items():
-            common[where] = max(common.get(where, 0.0), value)
-    add("output common mode against vocm, worst bench", spread(common, 1), "mV", "extracted core", "func, sfdr, settle, feedthrough", "at most 10")
-    add("power-down supply current, bench current included", spread(row(values, "powerdown_current"), 1), "uA", "extracted core", "powerdown", "at most 25")
-    add("model SFDR against the transistors", spread(row(values, "model_agreement", CORNERS), 2), "dB", "model and extracted core", "model", "at most 3")
+    add("SFDR, 141.875 MHz, 0.8 Vpp", ["sfdr", "sfdr_input_high", "sfdr_fast_hot_low"], 1, "dBc", "sfdr", "at least 58 (stretch 64)")
+    add("SFDR over mismatch samples, typ", ["sfdr_mismatch"], 1, "dBc", "sfdr", "at least 58", mismatch=True, crossing=False)
+    add("track-mode bandwidth, source to Cs", ["bandwidth"], 0, "MHz", "track_bw", "at least 500")
+    add("hold settling to 0.1% of full scale", ["settling"], 1, "ns", "settle", "at most 22")
+    add("hold feedthrough, 140 MHz full scale", ["feedthrough"], 1, "dB", "feedthrough", "at most -55")
+    add("largest device voltage, fast, 0 and 70 C", ["stress", "stress_hot"], 3, "V", "vstress", "at most 1.42")
+    add("input-referred noise, 70 C", ["noise"], 1, "uVrms", "noise", "at most 200")
+    add("supply power at 20 MS/s, typ", ["power"], 2, "mW", "power", "at most 3.5")
+    add("held-sample error, eight levels", ["function"], 2, "%FS", "func", "at most 1")
+    add("held-sample error over mismatch samples, typ", ["function_mismatch"], 2, "%FS", "func", "at most 1 at 3 sigma", mismatch=True, crossing=False)
+    add("differential phase margin", ["stability_dm"], 1, "deg", "loop", "at least 60")
+    add("common-mode phase margin", ["stability_cm"], 1, "deg", "loop", "at least 45")
+    add("start-up, worse of power-up and enable", ["startup"], 0, "ns", "startup", "at most 1000")
+    add("aperture-delay sigma between the channels, 10 samples", ["aperture"], 2, "ps", "aperture", "stretch, at most 1", crossing=False)
+    add("output common mode against vocm at the first sample", COMMON_MODE_ROWS, 1, "mV", "every bench that holds samples", "at most 10")
+    add("power-down supply current, bench current included", ["powerdown_current"], 1, "uA", "powerdown", "at most 25")
+    add("model SFDR against the transistors", ["model_agreement"], 2, "dB", "model", "at most 3", source="model and extracted core")
+    text, place = extremes([("CI", row(core, "core_bandwidth", CORNERS))], 0)
+    table.insert(3, f"| core bandwidth, drawn core alone | at least 500 | {' | '.join(text)} | MHz | extracted core | core_bw | {place} |")
 
     # read the model and transistor SFDR beside each other
     model_lines, missed = [], []
@@ -160,8 +205,11 @@ def datasheet(run, sampler, label, root):
 
     # offset and gain error over the mismatch samples of func
     offsets, gains = [], []
-    for sample in range(1, 6):
-        found = read_figures(os.path.join(run, "spec", "func", f"typ_sample_{sample}"), ["offset_mv", "gain_error_pct"])
+    samples = sorted(entry for entry in os.listdir(os.path.join(run, "spec", "func")) if entry.startswith("typ_sample_"))
+    if len(samples) < 2:
+        raise DatasheetError("func has fewer than two mismatch samples in the run")
+    for sample in samples:
+        found = read_figures(os.path.join(run, "spec", "func", sample), ["offset_mv", "gain_error_pct"])
         offsets.append(found["offset_mv"])
         gains.append(found["gain_error_pct"])
     typical = read_figures(os.path.join(run, "spec", "func", "typ"), ["offset_mv", "gain_error_pct"])
@@ -174,7 +222,7 @@ def datasheet(run, sampler, label, root):
     estimate = core_area + 1.3 * (plate + 2.5 * active)
 
     return TEMPLATE.format(
-        label=label,
+        label=label, crossings_label=crossings_label, sample_count=len(samples),
         table="\n".join(table),
         model="\n".join(model_lines),
         offset_typ=typical["offset_mv"], gain_typ=typical["gain_error_pct"],
@@ -229,10 +277,10 @@ en and valid fall as soon as enable falls, with no clock edge.
 
 ## Electrical characteristics
 
-Every transistor figure comes from ngspice on the sampler core extracted from its layout, with the other blocks from their schematics and estimated wiring ("extracted core"). Minimum and maximum run over the four corners, or over the samples or conditions that the row names. Typical is the typ corner (27 C, or 70 C for noise).
+Every transistor figure comes from ngspice on the sampler core extracted from its layout, with the other blocks from their schematics and estimated wiring ("extracted core"). Minimum and maximum run over every condition recorded inside the operating conditions above: the four corners and the project's own rows of the CI run ({label}), and the crossings run ({crossings_label}), which adds fast and hot at 1.08 V, passives against transistors and the input common mode 0.1 V either side of vdd/2. The last column names the condition and the run of each extreme. Typical is the typ corner of the CI run (27 C, or 70 C for noise).
 
-| Parameter | Limit | Min | Typ | Max | Unit | Source | Bench |
-|---|---|---|---|---|---|---|---|
+| Parameter | Limit | Min | Typ | Max | Unit | Source | Bench | Min, max at |
+|---|---|---|---|---|---|---|---|---|
 {table}
 
 The model figures come from the model bench, which characterises the blocks at each corner, runs the real-number model in Icarus on the 141.875 MHz tone, and runs the transistor SFDR deck beside it:
@@ -243,7 +291,7 @@ The model figures come from the model bench, which characterises the blocks at e
 
 ## Offset and gain error
 
-The func bench fits a straight line through eight held levels from -FS to +FS. At typ the input-referred offset is {offset_typ:.3f} mV and the gain error {gain_typ:.3f}%. Over the five mismatch samples at typ the offset has a standard deviation of {offset_sigma:.3f} mV (worst {offset_worst:.3f} mV), and the gain error averages {gain_mean:.3f}% with a standard deviation of {gain_sigma:.3f}%. The gain error comes from the finite loop gain and the parasitic capacitance at the OTA input in the flip-around hold stage.
+The func bench fits a straight line through eight held levels from -FS to +FS. At typ the input-referred offset is {offset_typ:.3f} mV and the gain error {gain_typ:.3f}%. Over the {sample_count} mismatch samples at typ the offset has a standard deviation of {offset_sigma:.3f} mV (worst {offset_worst:.3f} mV), and the gain error averages {gain_mean:.3f}% with a standard deviation of {gain_sigma:.3f}%. The gain error comes from the finite loop gain and the parasitic capacitance at the OTA input in the flip-around hold stage.
 
 ## Timing
 
