@@ -1,5 +1,4 @@
 # Picture of the sampler core layout
-# Generates doc/layout.png from build/layout/snotrack_sampler.gds.
 
 import os
 

@@ -203,7 +203,7 @@ def datasheet(run, sampler, crossings, label, crossings_label, root):
         model_lines.append(f"The model misses the 3 dB of the row model_agreement at {', '.join(missed)}, so that row is open "
                            "in signoff/pending with its cause, and the model's figures at that corner should not be used for design.")
 
-    # offset and gain error over the mismatch samples of func
+    # read the offset and gain error over the mismatch samples of func
     offsets, gains = [], []
     samples = sorted(entry for entry in os.listdir(os.path.join(run, "spec", "func")) if entry.startswith("typ_sample_"))
     if len(samples) < 2:
@@ -214,7 +214,7 @@ def datasheet(run, sampler, crossings, label, crossings_label, root):
         gains.append(found["gain_error_pct"])
     typical = read_figures(os.path.join(run, "spec", "func", "typ"), ["offset_mv", "gain_error_pct"])
 
-    # sequencer flow
+    # read the sequencer flow's figures
     flow = read_figures(os.path.join(run, "spec", "seq_flow", "typ"), ["route_violations", "setup_slack_ns", "hold_slack_ns"])
     ready = row(values, "startup", CORNERS)
     settle = row(values, "settling", CORNERS)
