@@ -1,5 +1,5 @@
-* Aperture skew between two instances
-.include ../circuits/snotrack.spice
+* Aperture skew between the two channels
+.include ../circuits/snotrack_dual.spice
 .option method=gear reltol=1e-4
 .param step=80p
 .param warmup=1
@@ -9,7 +9,7 @@
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
 
-* one clock for both instances
+* one clock for both channels
 * The clock starts low, so the operating point is the hold state with the enable latch
 * open and every bootstrap capacitor charged, and one warm-up cycle is enough.
 vclock clocksource 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
@@ -20,46 +20,53 @@ rclock clocksource clk 50
 vtone_p sourcep 0 sin({vdd/2} 0.2 150meg 0 0 {-360*150e6*(25.2e-9 + warmup*50e-9)})
 vtone_n sourcen 0 sin({vdd/2} -0.2 150meg 0 0 {-360*150e6*(25.2e-9 + warmup*50e-9)})
 
-* first instance
-rsource_1p sourcep inp1 50
-rsource_1n sourcen inn1 50
-ibias_1 vdd ibias1 20u
-xload_1p outp1 0 cap_cmim w=36.5u l=36.5u
-xload_1n outn1 0 cap_cmim w=36.5u l=36.5u
-xdut1 inp1 inn1 outp1 outn1 clk en ibias1 vdd 0 snotrack
+* channel a
+rsource_ap sourcep inp_a 50
+rsource_an sourcen inn_a 50
+xload_ap outp_a 0 cap_cmim w=36.5u l=36.5u
+xload_an outn_a 0 cap_cmim w=36.5u l=36.5u
 
-* second instance
-rsource_2p sourcep inp2 50
-rsource_2n sourcen inn2 50
-ibias_2 vdd ibias2 20u
-xload_2p outp2 0 cap_cmim w=36.5u l=36.5u
-xload_2n outn2 0 cap_cmim w=36.5u l=36.5u
-xdut2 inp2 inn2 outp2 outn2 clk en ibias2 vdd 0 snotrack
+* channel b
+rsource_bp sourcep inp_b 50
+rsource_bn sourcen inn_b 50
+xload_bp outp_b 0 cap_cmim w=36.5u l=36.5u
+xload_bn outn_b 0 cap_cmim w=36.5u l=36.5u
 
-.ic v(xdut1.xcore.cmc)=0.365 v(outp1)={vdd/2} v(outn1)={vdd/2}
-.ic v(xdut2.xcore.cmc)=0.365 v(outp2)={vdd/2} v(outn2)={vdd/2}
+ibias_bench vdd ibias 20u
+xdut inp_a inn_a inp_b inn_b outp_a outn_a outp_b outn_b clk en ibias vdd 0 snotrack_dual
+
+.ic v(xdut.xa.cmc)=0.365 v(outp_a)={vdd/2} v(outn_a)={vdd/2}
+.ic v(xdut.xb.cmc)=0.365 v(outp_b)={vdd/2} v(outn_b)={vdd/2}
 
 .control
-save v(outp1) v(outn1) v(outp2) v(outn2) v(xdut1.xcore.vocm)
+save v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(xdut.vocm)
 
 * run to the last of six held samples
-* The skew is a difference between two instances on one time grid, so the step limit
-* moves it little: under 0.01 ps between 20 and 40 ps, and under 0.002 ps between 40 and
-* 80 ps on seeds 1 to 3 at typ, where 80 ps takes 70% of the time.
+* The skew is a difference between two channels on one time grid, so the step limit
+* moves it little. On seeds 1 to 3 at typ, 40 ps against 80 ps moved the skews by 0.005,
+* 0.029 and 0.042 ps and their sigma from 0.156 to 0.177 ps, at 1.25 times the time.
 let first = 25.05e-9 + warmup*50e-9 + 22e-9
 let stop = first + 5*50e-9 + 1e-9
 echo "step limit $&limit s, warm-up $&warmup cycles, stop $&stop s"
 tran $&limit $&stop 0 $&limit
-let difference = v(outp1) - v(outn1) - v(outp2) + v(outn2)
+let difference = v(outp_a) - v(outn_a) - v(outp_b) + v(outn_b)
 
-* common mode of the first instance at the first measured sample
-meas tran out_p find v(outp1) at=$&first
-meas tran out_n find v(outn1) at=$&first
-meas tran vocm_first find v(xdut1.xcore.vocm) at=$&first
-let cm_error = 1000*abs((out_p + out_n)/2 - vocm_first)
+* common mode of the worse channel at the first measured sample
+meas tran out_ap find v(outp_a) at=$&first
+meas tran out_an find v(outn_a) at=$&first
+meas tran out_bp find v(outp_b) at=$&first
+meas tran out_bn find v(outn_b) at=$&first
+meas tran vocm_first find v(xdut.vocm) at=$&first
+let cm_error_a = 1000*abs((out_ap + out_an)/2 - vocm_first)
+let cm_error_b = 1000*abs((out_bp + out_bn)/2 - vocm_first)
+let cm_error = cm_error_a
+if cm_error_b > cm_error_a
+  let cm_error = cm_error_b
+end
+echo "channel a $&cm_error_a mV, channel b $&cm_error_b mV"
 echo "cm_error_mv = $&cm_error"
 
-* instance difference on rising and on falling slopes; offsets cancel in the difference
+* channel difference on rising and on falling slopes; offsets cancel in the difference
 let rising = 0
 let falling = 0
 let index = 0

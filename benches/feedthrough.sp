@@ -2,6 +2,8 @@
 .include ../circuits/snotrack.spice
 .include fixture.inc
 .option method=gear reltol=1e-4
+.param step=100p
+.csparam limit={step}
 .ic v(xdut.xcore.cmc)=0.365 v(outp)={vdd/2} v(outn)={vdd/2}
 
 vsupply vdd 0 {vdd}
@@ -17,9 +19,9 @@ vtone_n sourcen 0 sin({vdd/2} -0.2 140meg 0 0 0)
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.vocm)
-* run with a 50 ps step limit: against 20 ps it gave -93.039 against -93.045 dB at fast,
-* in 55% of the time
-tran 50p 330n 0 50p
+* Run at a 100 ps step limit: against 50 ps it gave -93.339 against -93.359 dB at fast, in
+* 67% of the time.
+tran $&limit 330n 0 $&limit
 
 * ten tone periods, starting 25 ns into the hold
 let start = 225.05e-9 + 25e-9

@@ -2,6 +2,8 @@
 .include ../circuits/snotrack.spice
 .include fixture.inc
 .option method=gear reltol=1e-4
+.param step=100p
+.csparam limit={step}
 .ic v(xdut.xcore.cmc)=0.365 v(outp)={vdd/2} v(outn)={vdd/2}
 
 vsupply vdd 0 {vdd}
@@ -19,9 +21,9 @@ binput_n sourcen 0 v = {vdd/2} - v(level)/2
 
 .control
 save v(outp) v(outn) v(xdut.xcore.vocm)
-* run with a 50 ps step limit: against 20 ps it gave 10.783 against 10.784 ns at typ,
-* in half the time
-tran 50p 580n 0 50p
+* Run at a 100 ps step limit: against 50 ps it gave 13.015 against 13.021 ns at slow, in 70%
+* of the time.
+tran $&limit 580n 0 $&limit
 let differential = v(outp) - v(outn)
 
 let edge = 275.05e-9

@@ -5,10 +5,11 @@
 * and 10 ps step limits gave SFDRs within 0.4 dB at typ, in half the run time of a 10 ps limit alone.
 * Run at an 80 ps limit with reltol=3e-4: against 40 ps and reltol=1e-4 the SFDR moved by at most
 * 0.3 dB at typ, slow and slow_cold (88.56/88.55, 77.95/78.13, 90.86/91.19 dBc), and 80 against
-* 40 ps alone by at most 0.22 dB, in 60% of the time.
+* 40 ps alone by at most 0.22 dB, in 60% of the time. 160 ps moved it by 1.9 dB at typ
+* (86.36 against 88.25 dBc, 0.24 dB at slow_cold) with 27% fewer time points, and was not kept.
 .option method=gear reltol=3e-4 trtol=1
 .ic v(xdut.xcore.cmc)=0.365 v(outp)={vdd/2} v(outn)={vdd/2}
-.param step=80p beta=0.83
+.param step=80p beta=0.83 tone=141.875meg
 .csparam limit={step}
 .csparam feedback={beta}
 
@@ -17,8 +18,8 @@ venable en 0 {vdd}
 vclock clocksource 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
 
 * 0.8 Vpp differential tone around vdd/2
-vtone_p sourcep 0 sin({vdd/2} 0.2 141.875meg 0 0 0)
-vtone_n sourcen 0 sin({vdd/2} -0.2 141.875meg 0 0 0)
+vtone_p sourcep 0 sin({vdd/2} 0.2 {tone} 0 0 0)
+vtone_n sourcen 0 sin({vdd/2} -0.2 {tone} 0 0 0)
 
 .control
 echo "step limit $&limit s"

@@ -1,8 +1,12 @@
 * Start-up from power-up and from a long disable
 .include ../circuits/snotrack.spice
 .include fixture.inc
-.option method=gear reltol=1e-4
-.param disabled=0
+* Run at a 400 ps step limit and a tolerance of 1e-3. Against 200 ps at 1e-4 that gave the same
+* ready times at typ (347.05 ns) and slow_cold (397.05 ns), with the held samples after ready
+* within 0.015 mV, in 42% and 45% of the time. 200 ps at 1e-3 gave the same at slow_cold.
+.option method=gear reltol=1e-3
+.param disabled=0 step=400p
+.csparam limit={step}
 
 * power-up: supply ramp of 100 ns from 0 V with en rising with it;
 * long disable: full supply, en rising just after the clock edge at 100 ns
@@ -27,9 +31,7 @@ let ready_found = 1
 foreach case 0 1
   alterparam disabled=$case
   reset
-* run with a 200 ps step limit: against 50 ps it gave the same ready time at typ (347.05 ns)
-* and held samples within 0.1 mV, with 45% of the time points
-  tran 200p 1150n 0 200p uic
+  tran $&limit 1150n 0 $&limit uic
   let differential = v(outp) - v(outn)
   let start = 100.1e-9*$case
 

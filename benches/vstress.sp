@@ -21,20 +21,21 @@ binput_n sourcen 0 v = v(vdd)/2 + 0.1*v(vdd)/{vdd} - v(level)/2
 save all
 listing e > expanded.txt
 
-* Step en over one clock period, which is high from 250 to 275 ns and low to 300 ns.
-* Only the first run goes on into the tone. The others stop after the second hold at
-* 375 ns to keep the bench short.
+* Step en over one clock period, which is high from 250 to 275 ns and low to 300 ns,
+* up to 1 ns before the rising clk edge at the source. Only the first run goes on into the
+* tone. The others stop after the second hold, which starts at 425 ns at the latest, to
+* keep the bench short.
 * Run with a 50 ps step limit: against 20 ps it found the same worst device and value at
 * fast (1.3788 V), each run within 0.1 mV, in half the time.
 setplot const
 let run = 1
-foreach when 255n 270n 282n 294n
+foreach when 255n 270n 282n 294n 299n
   alterparam enable_at=$when
   reset
   if run = 1
     tran 50p 560n 0 50p uic
   else
-    tran 50p 400n 0 50p uic
+    tran 50p 460n 0 50p uic
   end
   echo "en at $when, run $&run"
   set file = stress_$&run

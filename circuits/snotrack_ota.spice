@@ -5,10 +5,14 @@
 * Tail and input pair
 * about 550 uA, same finger and length as the output sources
 xtail tail vbp vdd vdd sg13_lv_pmos w=235.2u l=0.6u ng=49
-* Short and wide for weak inversion, so the pair loads each x node with little
-* more than 50 fF and the feedback factor stays near 0.84.
-xinp foldn inp tail tail sg13_lv_pmos w=64u l=0.15u ng=16
-xinn foldp inn tail tail sg13_lv_pmos w=64u l=0.15u ng=16
+* Short and wide for weak inversion. The pair sets most of the offset, through its
+* threshold and through its gate length, which the kit draws per device with 2 nm of
+* sigma: 2 nm on one device moved the offset by 0.86 mV at 64 um and 0.65 mV at 96 um
+* (DC sweep of the OTA at typ). The extra width adds about 1.7 fF per micron to each x
+* node, so the feedback factor fell from 0.83 to 0.76 and the noise at typ and 70 C rose
+* from 174 to 180 uVrms (noise, extracted core).
+xinp foldn inp tail tail sg13_lv_pmos w=96u l=0.15u ng=24
+xinn foldp inn tail tail sg13_lv_pmos w=96u l=0.15u ng=24
 
 * Fold sinks
 * about 225 uA each at 0.2 V saturation voltage (ten of the bias block's 4 um fingers)

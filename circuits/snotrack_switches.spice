@@ -7,7 +7,12 @@
 * charge equally between the two sides. The vcmi devices only set the common
 * mode, so they are kept small to limit the pedestal and the x capacitance.
 * 87 ohm xp to xn at slow_cold together with the vcmi pair
-xs2d xp phi1e xn vss sg13_lv_nmos w=18u l=0.13u ng=4
+* Four separate devices, because the kit draws one gate length per device whatever its
+* fingers, and the channel skew of snotrack_dual follows this device's resistance.
+xs2d1 xp phi1e xn vss sg13_lv_nmos w=4.5u l=0.13u
+xs2d2 xp phi1e xn vss sg13_lv_nmos w=4.5u l=0.13u
+xs2d3 xp phi1e xn vss sg13_lv_nmos w=4.5u l=0.13u
+xs2d4 xp phi1e xn vss sg13_lv_nmos w=4.5u l=0.13u
 * 480 ohm to vcmi at slow_cold, settles over the track phase
 xs2p xp phi1e vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2
 xs2n xn phi1e vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -22,6 +27,16 @@ xs3np ap phi2 outp vss sg13_lv_nmos w=40u l=0.13u ng=8
 xs3pp ap phi2b outp outp sg13_lv_pmos w=40u l=0.13u ng=8
 xs3nn an phi2 outn vss sg13_lv_nmos w=40u l=0.13u ng=8
 xs3pn an phi2b outn outn sg13_lv_pmos w=40u l=0.13u ng=8
+
+* Gain compensation
+* The finite OTA gain takes 1/(A beta), about 0.8%, off the held level. A small capacitor
+* from each x node to the opposite output adds that much positive feedback in hold, so the
+* gain becomes Cs/(Cs - Cpf). In track the outputs are shorted and x sits at vcmi, so Cpf
+* samples nothing of the input. Switched from node a through a transmission gate instead,
+* it put the gate's nonlinear resistance into the sampling path, and the sampled HD3 at slow
+* read -69 dBc against -97 dBc now (sfdr, extracted core).
+xcpfp xp outn cap_cmim w=1.8u l=1.8u
+xcpfn xn outp cap_cmim w=1.8u l=1.8u
 
 * S4 output short
 * 130 ohm at typ and 1.1 kohm at slow_cold, a 1 ns time constant on the

@@ -42,8 +42,12 @@ ROW = [
 ]
 
 # Track levels above the row (drains and sources) and below it (gates)
+# pgate takes the last track below the row, beside weak alone. Beside the gate track, the
+# rising gate pushed pgate up through 3.7 fF and held S1 off for 15 ns of track at slow_cold.
+# Beside phi1b, the falling phi1b pulled pgate down at track start and put 1.40 V on the top
+# PMOS at fast.
 UPPER = ["a", "vss", "in_n", "in_p", "gate", "top", "bottom", "cascode", "pgate", "weak", "vdd"]
-LOWER = ["gate", "pgate", "vdd", "phi1", "phi1b", "vss", "weak"]
+LOWER = ["gate", "vdd", "phi1", "phi1b", "vss", "weak", "pgate"]
 SHARED = {"vdd", "vss", "phi1", "phi1b"}
 
 LAYERS = {

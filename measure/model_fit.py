@@ -146,11 +146,34 @@ def periodic_wave(phase, value):
     return folded, value, slope
 
 
+def track_response(tau, amplitude, omega, points=2000, periods=4):
+    """The model's own track response to a tone, tau(u) dy/dt = u - y with u = amplitude sin(phase)
+    and tau the delay polynomial (lowest order first), over its last period as a periodic_wave.
+    Each step is exact for the input held at its midpoint."""
+    if amplitude == 0 or omega <= 0:
+        raise MeasurementError("no tone to follow")
+    step = 2 * np.pi / points
+    phase = step * (np.arange(points * periods) + 0.5)
+    level = amplitude * np.sin(phase)
+    delay = np.polynomial.polynomial.polyval(level, tau)
+    if np.any(delay <= 0):
+        raise MeasurementError("the delay polynomial is not positive over the tone")
+    decay = np.exp(-step / omega / delay)
+    response = np.empty_like(level)
+    value = 0.0
+    for index in range(len(level)):
+        value = level[index] + (value - level[index]) * decay[index]
+        response[index] = value
+    last = slice(points * (periods - 1), None)
+    return periodic_wave(phase[last] + 0.5 * step, response[last])
+
+
 def sampling_terms(phases, frozen, wave, amplitude, omega):
     """The charge that one side freezes, beyond what its track response gives at that instant.
 
     phases: tone phase at each sampling instant; frozen: the side's frozen charge at each, in any
-    linear scale; wave: periodic_wave of the side's track response (a - x) to the same tone;
+    linear scale; wave: periodic_wave of the side's track response to the same tone (the model's
+    own, from track_response, so that the terms are what the model's track path leaves out);
     amplitude: the side's signed tone amplitude; omega: the tone's angular frequency.
     Fits frozen = c + g T + h T' + g (a2 u^2 + a3 u^3 + u' (d1 u + d2 u^2)) with u = amplitude
     sin(phase), u' its slope, T the track response at the phase and T' its phase derivative

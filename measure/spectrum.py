@@ -124,14 +124,36 @@ def parse_time(text):
     return float(text)
 
 
+def crosstalk_dbc(victim, source):
+    """Amplitude of the victim record at the tone bin of the source record, in dB against the source tone."""
+    if len(victim) != len(source):
+        raise MeasurementError(f"{len(victim)} victim samples against {len(source)} source samples")
+    figures = spectrum_figures(source)
+    tone = figures["fundamental_bin"]
+    amplitude = 2.0 * abs(np.fft.rfft(victim - np.mean(victim))[tone]) / len(victim)
+    floor = figures["fundamental_amplitude"] * 1e-15
+    return 20.0 * math.log10(max(amplitude, floor) / figures["fundamental_amplitude"]), tone, amplitude
+
+
+def worst_of(channels):
+    """The worse channel's figures: the lowest SFDR and the highest harmonics."""
+    return {
+        "sfdr_dbc": min(figures["sfdr_dbc"] for figures in channels.values()),
+        "hd2_dbc": max(figures["hd2_dbc"] for figures in channels.values()),
+        "hd3_dbc": max(figures["hd3_dbc"] for figures in channels.values()),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SFDR of held samples read after each falling clock edge")
-    parser.add_argument("--wave", required=True, help="wrdata file: time, clock, differential output")
+    parser.add_argument("--wave", required=True, nargs="+", help="wrdata file: time, clock, differential output; one per channel")
+    parser.add_argument("--names", nargs="+", help="channel names, one per wave, prefixed to each channel's figures")
     parser.add_argument("--delay", default="22n", help="sampling delay after the falling clock edge")
     parser.add_argument("--skip", type=int, default=4, help="falling edges of warm-up to skip")
     parser.add_argument("--samples", type=int, default=32, help="samples in the coherent record")
     parser.add_argument("--sampled-wave", help="wrdata file: time, sampling phase, charge frozen on the sampling capacitors")
     parser.add_argument("--sampled-delay", default="0.1n", help="read delay after the falling edge of the sampling phase that follows each clock edge")
+    parser.add_argument("--crosstalk-wave", help="wrdata file: time, clock, differential output of a channel at rest, read at the tone bin of the first wave")
     args = parser.parse_args(argv)
 
     def located(path):
@@ -139,28 +161,60 @@ def main(argv=None):
             return os.path.join(os.environ["SIGNOFF_DIR"], path)
         return path
 
+    def held(path):
+        time, clock, signal = read_waveform(located(path))
+        return time, clock, held_samples(time, clock, signal, delay, args.skip, args.samples)
+
     # measure every record before printing, so a bad second file prints no figure
     results = []
+    lines = []
     try:
+        if len(args.wave) > 1 and (not args.names or len(args.names) != len(args.wave)):
+            raise MeasurementError(f"{len(args.wave)} waves need as many names")
+        if args.names and len(args.names) != len(args.wave):
+            raise MeasurementError(f"{len(args.names)} names for {len(args.wave)} waves")
+        if args.names and len(set(args.names)) != len(args.names):
+            raise MeasurementError("channel names must differ")
+        if args.sampled_wave and len(args.wave) > 1:
+            raise MeasurementError("a sampled wave goes with a single channel")
         delay = parse_time(args.delay)
-        time, clock, signal = read_waveform(located(args.wave))
-        samples = held_samples(time, clock, signal, delay, args.skip, args.samples)
-        results.append(("", spectrum_figures(samples)))
+        names = args.names or [""]
+        channels = {}
+        first = None
+        for name, path in zip(names, args.wave):
+            time, clock, samples = held(path)
+            if first is None:
+                first = (time, clock, samples)
+            channels[name] = spectrum_figures(samples)
+            label = f"channel {name}" if name else "held output"
+            results.append((f"{name}_" if name else "", label, channels[name]))
+        if len(channels) > 1:
+            results.append(("", "worse channel", worst_of(channels)))
         if args.sampled_wave:
+            time, clock, _ = first
             edges = falling_edges(time, clock)[args.skip:args.skip + args.samples]
             phase_time, phase, charge = read_waveform(located(args.sampled_wave))
             frozen = frozen_samples(phase_time, phase, charge, edges, parse_time(args.sampled_delay), delay)
-            results.append(("sampled_", spectrum_figures(frozen)))
+            results.append(("sampled_", "sampled charge", spectrum_figures(frozen)))
+        if args.crosstalk_wave:
+            _, _, victim = held(args.crosstalk_wave)
+            level, tone, amplitude = crosstalk_dbc(victim, first[2])
+            lines.append(f"spectrum: channel at rest, {amplitude:.3e} V in bin {tone}")
+            lines.append(f"crosstalk_dbc = {level:.3f}")
     except (MeasurementError, ValueError) as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
 
-    for prefix, figures in results:
-        label = "sampled charge" if prefix else "held output"
-        print(f"spectrum: {label}, {args.samples} samples, tone in bin {figures['fundamental_bin']} "
-              f"at {figures['fundamental_amplitude']:.4f} V, worst spur in bin {figures['worst_bin']}")
+    for prefix, label, figures in results:
+        if "fundamental_bin" in figures:
+            print(f"spectrum: {label}, {args.samples} samples, tone in bin {figures['fundamental_bin']} "
+                  f"at {figures['fundamental_amplitude']:.4f} V, worst spur in bin {figures['worst_bin']}")
+        else:
+            print(f"spectrum: {label}")
         for name in ("sfdr_dbc", "hd2_dbc", "hd3_dbc"):
             print(f"{prefix}{name} = {figures[name]:.3f}")
+    for line in lines:
+        print(line)
     return 0
 
 

@@ -12,9 +12,19 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
   real switch_p0 = 60.0, switch_p1 = 0.0, switch_p2 = 0.0, switch_p3 = 0.0, switch_p4 = 0.0;
   real switch_n0 = 60.0, switch_n1 = 0.0, switch_n2 = 0.0, switch_n3 = 0.0, switch_n4 = 0.0;
   real aperture_s = 50e-12;
-  // charge error a2 u^2 + a3 u^3 of each side, and the move d1 u + d2 u^2 of its sampling instant
-  real sampling_p_a2 = 0.0, sampling_p_a3 = 0.0, sampling_p_d1 = 0.0, sampling_p_d2 = 0.0;
-  real sampling_n_a2 = 0.0, sampling_n_a3 = 0.0, sampling_n_d1 = 0.0, sampling_n_d2 = 0.0;
+  // Charge error a2 u^2 + a3 u^3 of each side, and the move d1 u + d2 u^2 of its sampling instant,
+  // fitted at one to three tones in rising order and interpolated in the input frequency
+  localparam integer TONES = 3;
+  integer sampling_tones = TONES;
+  real sampling_tone [0:TONES-1] = '{61.875e6, 101.875e6, 141.875e6};
+  real sampling_p_a2 [0:TONES-1] = '{0.0, 0.0, 0.0};
+  real sampling_p_a3 [0:TONES-1] = '{0.0, 0.0, 0.0};
+  real sampling_p_d1 [0:TONES-1] = '{0.0, 0.0, 0.0};
+  real sampling_p_d2 [0:TONES-1] = '{0.0, 0.0, 0.0};
+  real sampling_n_a2 [0:TONES-1] = '{0.0, 0.0, 0.0};
+  real sampling_n_a3 [0:TONES-1] = '{0.0, 0.0, 0.0};
+  real sampling_n_d1 [0:TONES-1] = '{0.0, 0.0, 0.0};
+  real sampling_n_d2 [0:TONES-1] = '{0.0, 0.0, 0.0};
   real hold_delay_s = 0.5e-9;
   real loop_gain = 120.0;
   real hold_k2 = 0.0, hold_k3 = 0.0, hold_k4 = 0.0, hold_k5 = 0.0;
@@ -35,10 +45,31 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
   real last_time, last_inp, last_inn;
   real input_time, input_p, input_n, before_time, before_p, before_n;
   real sampled, target, start_level;
+  real crossing_time, period_estimate;
+  integer crossings = 0;
+  real weight [0:TONES-1];
   real hold_start;
   logic tracking = 1'b0;
   logic holding = 1'b0;
   integer cycle = 0;
+
+  // Sampling term by name, sampling_tone_K or sampling_SIDE_TERM_K with K from 1
+  function automatic bit assign_sampling(input string name, input real value);
+    for (int k = 0; k < TONES; k++) begin
+      if (name == $sformatf("sampling_tone_%0d", k + 1)) sampling_tone[k] = value;
+      else if (name == $sformatf("sampling_p_a2_%0d", k + 1)) sampling_p_a2[k] = value;
+      else if (name == $sformatf("sampling_p_a3_%0d", k + 1)) sampling_p_a3[k] = value;
+      else if (name == $sformatf("sampling_p_d1_%0d", k + 1)) sampling_p_d1[k] = value;
+      else if (name == $sformatf("sampling_p_d2_%0d", k + 1)) sampling_p_d2[k] = value;
+      else if (name == $sformatf("sampling_n_a2_%0d", k + 1)) sampling_n_a2[k] = value;
+      else if (name == $sformatf("sampling_n_a3_%0d", k + 1)) sampling_n_a3[k] = value;
+      else if (name == $sformatf("sampling_n_d1_%0d", k + 1)) sampling_n_d1[k] = value;
+      else if (name == $sformatf("sampling_n_d2_%0d", k + 1)) sampling_n_d2[k] = value;
+      else continue;
+      return 1'b1;
+    end
+    return 1'b0;
+  endfunction
 
   // Parameter by name
   function automatic bit assign_parameter(input string name, input real value);
@@ -57,14 +88,8 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
     else if (name == "switch_n3") switch_n3 = value;
     else if (name == "switch_n4") switch_n4 = value;
     else if (name == "aperture_s") aperture_s = value;
-    else if (name == "sampling_p_a2") sampling_p_a2 = value;
-    else if (name == "sampling_p_a3") sampling_p_a3 = value;
-    else if (name == "sampling_p_d1") sampling_p_d1 = value;
-    else if (name == "sampling_p_d2") sampling_p_d2 = value;
-    else if (name == "sampling_n_a2") sampling_n_a2 = value;
-    else if (name == "sampling_n_a3") sampling_n_a3 = value;
-    else if (name == "sampling_n_d1") sampling_n_d1 = value;
-    else if (name == "sampling_n_d2") sampling_n_d2 = value;
+    else if (name == "sampling_tones") sampling_tones = $rtoi(value);
+    else if (assign_sampling(name, value)) ;
     else if (name == "hold_delay_s") hold_delay_s = value;
     else if (name == "loop_gain") loop_gain = value;
     else if (name == "hold_k2") hold_k2 = value;
@@ -99,6 +124,13 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
       loaded = loaded + 1;
     end
     $fclose(handle);
+    if (sampling_tones < 1 || sampling_tones > TONES)
+      $fatal(1, "snotrack_th: %s: %0d sampling tones, not 1 to %0d", path, sampling_tones, TONES);
+    if (!(sampling_tone[0] > 0.0))
+      $fatal(1, "snotrack_th: %s: the sampling tones must be positive and rise", path);
+    for (int k = 1; k < sampling_tones; k++)
+      if (!(sampling_tone[k] > sampling_tone[k - 1]))
+        $fatal(1, "snotrack_th: %s: the sampling tones must be positive and rise", path);
     $display("snotrack_th: %0d parameters read from %s", loaded, path);
   endtask
 
@@ -146,6 +178,45 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
     real u;
     u = level - input_cm;
     return u * u * (a2 + a3 * u) + slope * u * (d1 + d2 * u);
+  endfunction
+
+  // Rising zero crossings of the differential input, for its frequency
+  // The period is smoothed over about eight periods, because each crossing is interpolated
+  // between input steps that can be 2 ns apart.
+  task automatic note_crossing;
+    real before_level, now_level, instant;
+    before_level = before_p - before_n;
+    now_level = input_p - input_n;
+    if (before_level < 0.0 && now_level >= 0.0 && input_time > before_time) begin
+      instant = before_time + (input_time - before_time) * before_level / (before_level - now_level);
+      if (crossings == 1) period_estimate = instant - crossing_time;
+      else if (crossings > 1) period_estimate = period_estimate + (instant - crossing_time - period_estimate) / 8.0;
+      crossing_time = instant;
+      crossings = crossings + 1;
+    end
+  endtask
+
+  // Weight of each fitted tone at the input frequency: linear between the two tones around it,
+  // the nearest tone outside them, and the highest tone before two crossings are seen
+  task automatic tone_weights;
+    real frequency, fraction;
+    integer last;
+    last = sampling_tones - 1;
+    for (int k = 0; k < TONES; k++) weight[k] = 0.0;
+    frequency = crossings > 1 ? 1.0 / period_estimate : sampling_tone[last];
+    if (frequency <= sampling_tone[0]) weight[0] = 1.0;
+    else if (frequency >= sampling_tone[last]) weight[last] = 1.0;
+    else
+      for (int k = 0; k < last; k++)
+        if (frequency >= sampling_tone[k] && frequency < sampling_tone[k + 1]) begin
+          fraction = (frequency - sampling_tone[k]) / (sampling_tone[k + 1] - sampling_tone[k]);
+          weight[k] = 1.0 - fraction;
+          weight[k + 1] = fraction;
+        end
+  endtask
+
+  function automatic real weighted(input real first, input real second, input real third);
+    return weight[0] * first + weight[1] * second + weight[2] * third;
   endfunction
 
   // Slope of an input from its last two distinct instants
@@ -230,6 +301,7 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
   // updates the latest values.
   always @(inp or inn) begin
     if ($realtime * PS > input_time) begin
+      note_crossing();
       before_time = input_time;
       before_p = input_p;
       before_n = input_n;
@@ -247,8 +319,15 @@ module snotrack_th (input real inp, input real inn, output real outp, output rea
       if (tracking) begin
         track_to_now();
         tracking = 1'b0;
-        sampled = (track_p + sampling_error(sampling_p_a2, sampling_p_a3, sampling_p_d1, sampling_p_d2, inp, input_slope(input_p, before_p)))
-                - (track_n + sampling_error(sampling_n_a2, sampling_n_a3, sampling_n_d1, sampling_n_d2, inn, input_slope(input_n, before_n)))
+        tone_weights();
+        sampled = (track_p + sampling_error(
+                     weighted(sampling_p_a2[0], sampling_p_a2[1], sampling_p_a2[2]), weighted(sampling_p_a3[0], sampling_p_a3[1], sampling_p_a3[2]),
+                     weighted(sampling_p_d1[0], sampling_p_d1[1], sampling_p_d1[2]), weighted(sampling_p_d2[0], sampling_p_d2[1], sampling_p_d2[2]),
+                     inp, input_slope(input_p, before_p)))
+                - (track_n + sampling_error(
+                     weighted(sampling_n_a2[0], sampling_n_a2[1], sampling_n_a2[2]), weighted(sampling_n_a3[0], sampling_n_a3[1], sampling_n_a3[2]),
+                     weighted(sampling_n_d1[0], sampling_n_d1[1], sampling_n_d1[2]), weighted(sampling_n_d2[0], sampling_n_d2[1], sampling_n_d2[2]),
+                     inn, input_slope(input_n, before_n)))
                 + noise_sampled_v * gaussian();
         target = hold_transfer(sampled) + noise_hold_v * gaussian();
         start_level = 0.0;

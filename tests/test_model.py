@@ -16,12 +16,14 @@ import model_bench  # noqa: E402
 import spectrum  # noqa: E402
 
 TONE = 141.875e6
+FIT_TONES = (61.875e6, 101.875e6, 141.875e6)
 BASE = {
     "vocm": 0.6, "input_cm": 0.6, "source_ohm": 50.0, "sample_farad": 0.6e-12,
     "switch_p0": 50.0, "switch_p1": 0.0, "switch_p2": 0.0, "switch_p3": 0.0, "switch_p4": 0.0,
     "switch_n0": 50.0, "switch_n1": 0.0, "switch_n2": 0.0, "switch_n3": 0.0, "switch_n4": 0.0,
     "aperture_s": 70e-12,
-    **{f"sampling_{side}_{name}": 0.0 for side in "pn" for name in ("a2", "a3", "d1", "d2")},
+    **{f"sampling_tone_{index}": tone for index, tone in enumerate(FIT_TONES, 1)},
+    **{f"sampling_{side}_{name}_{index}": 0.0 for side in "pn" for name in ("a2", "a3", "d1", "d2") for index in (1, 2, 3)},
     "hold_delay_s": 0.8e-9, "loop_gain": 1e9,
     "hold_k2": 0.0, "hold_k3": 0.0, "hold_k4": 0.0, "hold_k5": 0.0, "offset_v": 0.0, "feedthrough": 0.0,
     "hold_tau_s": 1.2e-9, "slew_v_per_s": 1e8, "noise_sampled_v": 0.0, "noise_hold_v": 0.0, "seed": 1,
@@ -33,6 +35,11 @@ def binary(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     print("compiling the model and its testbench with iverilog")
     return model_bench.build_model(folder)
+
+
+def sampling(value, sides="pn", name="a3", tones=(1, 2, 3)):
+    """One sampling term on the given sides, the same at the given fitted tones."""
+    return {f"sampling_{side}_{name}_{index}": value for side in sides for index in tones}
 
 
 def run(binary, tmp_path, changes=(), samples=32, tone=TONE, options=()):
@@ -78,26 +85,68 @@ def test_unequal_switch_slopes_give_hd2_in_either_order(binary, tmp_path):
 @pytest.mark.parametrize("a3", [0.01, -0.02])
 def test_sampling_cubic_sets_hd3(binary, tmp_path, a3):
     # a3 u^3 on each side, u = v/2, is a3 v^3 / 4 across, which gives HD3 = |a3| A^2 / 16
-    figures = run(binary, tmp_path, {"sampling_p_a3": a3, "sampling_n_a3": a3})
+    figures = run(binary, tmp_path, sampling(a3))
     assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(abs(a3) * 0.16 / 16), abs=0.2)
 
 
 def test_sampling_instant_curvature_sets_hd3(binary, tmp_path):
     # d2 u^2 u' on each side is d2 v^2 v' / 4 across, which gives HD3 = omega d2 A^2 / 16
     d2 = 2e-11
-    figures = run(binary, tmp_path, {"sampling_p_d2": d2, "sampling_n_d2": d2})
+    figures = run(binary, tmp_path, sampling(d2, name="d2"))
     expected = 2 * math.pi * TONE * d2 * 0.16 / 16
     assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(expected), abs=0.3)
 
 
 def test_sampling_square_on_one_side_gives_hd2_in_either_order(binary, tmp_path):
     # a2 u^2 on one side only, u = v/2, gives HD2 = |a2| A / 8; equal terms cancel across
-    equal = run(binary, tmp_path, {"sampling_p_a2": 4e-3, "sampling_n_a2": 4e-3})
-    first = run(binary, tmp_path, {"sampling_p_a2": 4e-3})
-    second = run(binary, tmp_path, {"sampling_n_a2": 4e-3})
+    equal = run(binary, tmp_path, sampling(4e-3, name="a2"))
+    first = run(binary, tmp_path, sampling(4e-3, sides="p", name="a2"))
+    second = run(binary, tmp_path, sampling(4e-3, sides="n", name="a2"))
     assert equal["hd2_dbc"] < -130
     assert first["hd2_dbc"] == pytest.approx(20 * math.log10(4e-3 * 0.4 / 8), abs=0.2)
     assert second["hd2_dbc"] == pytest.approx(first["hd2_dbc"], abs=0.1)
+
+
+@pytest.mark.parametrize("tone, weight", [(101.875e6, 1.0), (81.875e6, 0.5), (131.875e6, 0.25), (61.875e6, 0.0), (50.625e6, 0.0)])
+def test_sampling_terms_are_interpolated_in_the_input_frequency(binary, tmp_path, tone, weight):
+    # a3 at the middle tone alone: full at that tone, linear towards the tones either side,
+    # nothing at the lowest tone and below it; HD3 = weight |a3| A^2 / 16
+    a3 = 0.02
+    figures = run(binary, tmp_path, sampling(a3, tones=(2,)), tone=tone)
+    if weight:
+        assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(weight * a3 * 0.16 / 16), abs=0.2)
+    else:
+        assert figures["hd3_dbc"] < -130
+
+
+def test_sampling_terms_take_the_highest_tone_above_it(binary, tmp_path):
+    figures = run(binary, tmp_path, sampling(0.02, tones=(3,)), tone=149.375e6)
+    assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(0.02 * 0.16 / 16), abs=0.2)
+
+
+def test_sampling_tones_must_rise(binary, tmp_path):
+    params = tmp_path / "params.txt"
+    table = dict(BASE, sampling_tone_2=150e6)
+    model_bench.write_parameters(params, table)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_model(binary, params, 32, TONE, tmp_path / "wave.txt", table)
+
+
+def test_one_fitted_tone_serves_every_frequency(binary, tmp_path):
+    # one tone at 61.875 MHz: its a3 in full at 141.875 MHz, and the unused slots ignored
+    table = dict(sampling(0.02, tones=(1,)), sampling_tones=1, sampling_tone_2=0.0, sampling_tone_3=0.0,
+                 **sampling(0.08, tones=(2, 3)))
+    figures = run(binary, tmp_path, table, tone=TONE)
+    assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(0.02 * 0.16 / 16), abs=0.2)
+
+
+@pytest.mark.parametrize("count", [0, 4])
+def test_fitted_tone_count_out_of_range_fails(binary, tmp_path, count):
+    params = tmp_path / "params.txt"
+    table = dict(BASE, sampling_tones=count)
+    model_bench.write_parameters(params, table)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_model(binary, params, 32, TONE, tmp_path / "wave.txt", table)
 
 
 def test_sample_taken_at_the_falling_edge(binary, tmp_path):
@@ -196,7 +245,7 @@ def test_transistor_deck_is_composed_like_signoff(tmp_path, monkeypatch):
     assert any(line.endswith('circuits/snotrack.spice"') for line in includes)
     assert any(line.endswith('benches/fixture.inc"') for line in includes)
     assert "tran $&limit 1800n 0 $&limit" in lines
-    assert lines[-1] == ".param vdd=1.2"
+    assert lines[-2:] == [".param vdd=1.2", ".param tone=141875000"]
     assert not any(line.strip().lower() == ".end" for line in lines)
 
 
@@ -204,3 +253,19 @@ def test_missing_corner_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(model_bench.BenchError):
         model_bench.Corner()
+
+
+def test_model_decks_carry_the_wire_loads_of_the_top_netlist():
+    for deck in ("model_track.sp", "model_sample.sp"):
+        model_bench.check_wire_loads(deck)
+
+
+def test_model_deck_with_a_wrong_wire_load_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "snotrack.spice").write_text((ROOT / "circuits" / "snotrack.spice").read_text())
+    deck = (ROOT / "benches" / "model_track.sp").read_text().replace("xwire_xp xp 0 cparasitic c=3f", "xwire_xp xp 0 cparasitic c=30f")
+    (tmp_path / "benches" / "model_track.sp").write_text(deck)
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_wire_loads("model_track.sp")

@@ -250,6 +250,32 @@ def test_sampling_terms_need_enough_finite_samples():
         model_fit.sampling_terms(np.full(16, 0.3), frozen, wave, SIDE, OMEGA)
 
 
+def test_track_response_of_a_fixed_pole():
+    # a fixed delay tau gives the tone A / sqrt(1 + (omega tau)^2), lagging by atan(omega tau)
+    tau = 150e-12
+    grid, value, _ = model_fit.track_response([tau], SIDE, OMEGA)
+    expected = SIDE / math.hypot(1, OMEGA * tau) * np.sin(grid - math.atan(OMEGA * tau))
+    assert np.max(np.abs(value - expected)) < 3e-6
+
+
+@pytest.mark.parametrize("curvature", [4e-12, -4e-12])
+def test_track_response_third_harmonic_follows_the_curvature(curvature):
+    # tau2 u^2 u' gives a third harmonic of omega tau2 A^3 / 4, in cos 3 phase with the sign of
+    # tau2, which the pole itself lowers by |1 + 3j omega tau0|
+    tau = 150e-12
+    grid, value, _ = model_fit.track_response([tau, 0.0, curvature], SIDE, OMEGA)
+    third = 2 * complex(np.mean(value * np.cos(3 * grid)), np.mean(value * np.sin(3 * grid)))
+    assert abs(third) == pytest.approx(OMEGA * abs(curvature) * SIDE ** 3 / 4 / abs(1 + 3j * OMEGA * tau), rel=0.03)
+    assert np.sign(third.real) == np.sign(curvature)
+
+
+def test_track_response_refuses_a_delay_that_turns_negative():
+    with pytest.raises(MeasurementError):
+        model_fit.track_response([50e-12, 0.0, -5e-9], SIDE, OMEGA)
+    with pytest.raises(MeasurementError):
+        model_fit.track_response([150e-12], 0.0, OMEGA)
+
+
 def test_periodic_wave_refuses_a_gap_or_a_garbled_record():
     grid = np.linspace(0, 2 * np.pi, 100, endpoint=False)
     with pytest.raises(MeasurementError):

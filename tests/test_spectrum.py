@@ -206,3 +206,70 @@ def test_sampled_record_without_phase_edges_fails(tmp_path, capsys):
     sampled.write_text("\n".join(lines) + "\n")
     assert run(held, "--sampled-wave", str(sampled)) == 1
     assert "sfdr_dbc" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", ["a worse", "b worse"])
+def test_two_channels_and_the_worse(tmp_path, capsys, order):
+    weak, strong = tone_record(hd3=-64.0, hd2=-80.0), tone_record(hd3=-70.0, hd2=-75.0)
+    first, second = (weak, strong) if order == "a worse" else (strong, weak)
+    wave_a = write_wave(tmp_path / "a.txt", with_warmup(first))
+    wave_b = write_wave(tmp_path / "b.txt", with_warmup(second))
+    assert spectrum.main(["--wave", str(wave_a), str(wave_b), "--names", "a", "b"]) == 0
+    out = capsys.readouterr().out
+    assert ("a_sfdr_dbc = 64.0" in out) == (order == "a worse")
+    assert ("b_sfdr_dbc = 64.0" in out) == (order == "b worse")
+    assert "\nsfdr_dbc = 64.0" in out
+    assert "\nhd2_dbc = -75.0" in out
+    assert "\nhd3_dbc = -64.0" in out
+
+
+@pytest.mark.parametrize("names", [[], ["a"], ["a", "a"]])
+def test_two_channels_need_their_own_names(tmp_path, capsys, names):
+    wave = write_wave(tmp_path / "a.txt", with_warmup(tone_record()))
+    argv = ["--wave", str(wave), str(wave)] + (["--names", *names] if names else [])
+    assert spectrum.main(argv) == 1
+    assert "sfdr_dbc" not in capsys.readouterr().out
+
+
+def rest_record(level_db, junk=True):
+    """A channel at rest: an offset, a tone at level_db against 0.4 V in bin 3, and a larger spur in bin 5."""
+    k = np.arange(SAMPLES)
+    values = 0.002 + 0.4 * 10 ** (level_db / 20) * np.sin(2 * math.pi * 3 * k / SAMPLES + 1.3)
+    if junk:
+        values += 1e-3 * np.sin(2 * math.pi * 5 * k / SAMPLES)
+    return values
+
+
+def test_crosstalk_known_level_and_doubled(tmp_path, capsys):
+    source = write_wave(tmp_path / "a.txt", with_warmup(tone_record()))
+    victim = write_wave(tmp_path / "b.txt", with_warmup(rest_record(-95.0)))
+    assert run(source, "--crosstalk-wave", str(victim)) == 0
+    assert "crosstalk_dbc = -95.000" in capsys.readouterr().out
+    doubled = write_wave(tmp_path / "b2.txt", with_warmup(rest_record(-95.0 + 20 * math.log10(2))))
+    assert run(source, "--crosstalk-wave", str(doubled)) == 0
+    assert "crosstalk_dbc = -88.979" in capsys.readouterr().out
+
+
+def test_crosstalk_follows_the_source_bin(tmp_path, capsys):
+    # the source tone in bin 5 reads the victim's 1 mV spur there, not its bin-3 tone
+    source = write_wave(tmp_path / "a.txt", with_warmup(tone_record(bin_=5)))
+    victim = write_wave(tmp_path / "b.txt", with_warmup(rest_record(-95.0)))
+    assert run(source, "--crosstalk-wave", str(victim)) == 0
+    assert f"crosstalk_dbc = {20 * math.log10(1e-3 / 0.4):.3f}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+def test_bad_crosstalk_record_fails(tmp_path, capsys, damage):
+    source = write_wave(tmp_path / "a.txt", with_warmup(tone_record()))
+    victim = write_wave(tmp_path / "b.txt", with_warmup(rest_record(-95.0)))
+    if damage == "missing":
+        victim.unlink()
+    elif damage == "garbled":
+        lines = victim.read_text().splitlines()
+        lines[150] = "1.0e-8 0.0 1e-3x"
+        victim.write_text("\n".join(lines) + "\n")
+    else:
+        victim = write_wave(victim, with_warmup(rest_record(-95.0))[:20])
+    assert run(source, "--crosstalk-wave", str(victim)) == 1
+    out = capsys.readouterr().out
+    assert "crosstalk_dbc" not in out and "sfdr_dbc" not in out

@@ -13,6 +13,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **A phi1 pass device that raised the bottom plate at track start put 1.6 V on the charge PMOS,** because the top plate rose to vdd + vin while the gate was still low. The device was removed.
 - **The top-plate PMOS and the follow device reached 1.41 V at fast and 70 C** (vstress). The start current through the 100 kohm rhigh rises when hot, because rhigh has a negative temperature coefficient, and it flows through the long follow device for the whole track phase. pgate then sat about 150 mV below the bottom plate. The resistor is now 300 kohm, and the worst device at fast and 70 C reads 1.356 V.
 
+- **S1 turned on 15.2 ns into the 25 ns track phase at slow_cold on the extracted core** (5.9 ns at typ, 4.4 ns on the schematic at slow_cold). The rising gate coupled into pgate through 3.7 fF of neighbouring track, while pgate had 6.3 fF to vdd, so the top PMOS stayed barely on. pgate now takes the last track below the row, beside weak alone, and S1 turns on in 11.8, 4.8 and 2.6 ns at slow_cold, typ and fast (track_bw, extracted core). The gate rise at fast (10 to 90%) is 0.82 ns, still paced. With pgate beside phi1b the turn-on was 9.2 ns, but the falling phi1b pulled pgate down and put 1.40 V on the top PMOS in the first track after enable (fast), so that order was not kept. A PMOS capacitor of 1 or 4 um on weak gave 11.0 and 10.1 ns and was not kept. The 3 ns aimed at is not reached at slow_cold, where about 3 ns of the time passes in the clock generator before phi1 rises.
+
 ## Switches and clock generator
 
 - **S3 had a dead zone near mid supply at slow_cold** with its PMOS wells at vdd (5.4 kohm at 0.55 V for 10/10 um). Each S3 PMOS well is tied to its own output.
@@ -22,6 +24,11 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Clock-generator nodes swung up to 0.39 V past the rails at fast** (vstress, 1.64 V across xe3n2). Floating stack midpoints were kicked when a gate next to them switched, and long-channel delay inverters could not hold their outputs against the devices they drive (phi1off reached 1.60 V, trackblock −0.28 V). In every stack the slow input now sits next to the rail and the clocked input next to the output, the enable latch is cleared by en directly so that the three-high stacks became two-high, stack midpoints are precharged while disabled, the delays use short-channel inverters with MIM loads, and small MIM loads (13 to 54 fF) hold the remaining weak nodes. The worst clock-generator device is now 1.35 V.
 - **Aperture-delay sigma was 1.43 ps between two instances** (aperture, 10 mismatch samples at typ). Twelve mismatched copies of the clock generator spread the phi1e edge by 0.94 ps, and 0.7 ps of that was on clkb, from the 6/0.13 um clk input pull-up alone. The kit draws gate length per device with a 2 nm sigma whatever the width, and a 0.13 um PMOS loses 2.5% of its current for it. The pull-up is now 20/0.18 um, the phi1e pull-down 16 um wide and the series phi1e pull-up 0.26 um long, which halves the phi1e spread, and the sigma is 0.87 ps. Longer pull-ups (20/0.26 and 24/0.5 um) gave a slower clkb and matched no better. Of the rest, S1 moves the skew by 0.27 ps for 3.4 mV of threshold and by 0.36 ps for 2 nm of length (both sides of one instance), and the xp-xn device of S2 by 0.15 ps for 2.55 mV. Longer vcmi devices of S2 and a smaller phi1e MIM load did not move the worst sample.
 - **clkb rose to 1.42 V on the rising clk edge at fast** (vstress) with a 20/0.26 um clk pull-up. The clk edge couples into clkb through the channel of the pull-up while it is still on, and that kick grows with the square of the gate length. At 0.18 um clkb peaks at 1.37 V. The worst device at fast is now 1.377 V (n0a and phi1e, kicked by the wider phi1e devices) against 1.366 V before.
+
+- **en late in the low half of the clock started a track 0.5 ns after en** (vstress at fast, en at 299 ns: 1.4156 V on the CMFB switch PMOS xchbpp). The enable latch was open, and the bias lines and vocm had not begun to rise. en now reaches the latch through an RC hold-off (150 um rhigh into 76 fF, squared by three inverters), 20.5 ns at fast and 70 C and 47.6 ns at slow_cold, and the clear still acts at once when en falls. A second latch stage was not used, because a latch that is closed when the clock starts low is bistable at the operating point and could leave a bench disabled. vstress now raises en at 255, 270, 282, 294 and 299 ns.
+- **phi1e was kicked 61 mV above vdd at the falling clk edge** (vstress at fast, 1.3813 V on xn0n1, xn0n2 and xd1n) after the phi1e pull-down was doubled to 32 um for two channels. The kick comes through the gate-drain capacitance of the pull-down while the series pull-up is still on. The phi1e MIM load is now 73 fF (7 by 7 um), and the worst device reads 1.3737 V at fast and 1.3697 V at fast and 70 C.
+- **The phase drivers were sized for one channel** (snotrack_dual at typ: phi1 fell in 210 ps and phi1b rose in 242 ps with both channels on them). Every phase driver is doubled. In the dual phi1 now falls in 114 ps and phi1e in 27 ps. The single channel gets faster edges (phi1e 23 ps at typ), and its non-overlap at fast is at least 0.23 ns.
+- **Channel skew of snotrack_dual was 0.35 to 0.40 ps over 10 samples** (aperture at typ, extracted core), against 0.51 ps with a clock generator for each channel. Mismatch in S2 alone gave 0.39 ps and in S1 alone 0.51 ps over five seeds each, the rest of the bootstrap 0.04 ps. The kit draws one gate length per device whatever its fingers, so the xp-xn device of S2 (18 um in four fingers) is now four separate devices. With that and the larger phi1e load the sigma is 0.373 ps over the 10 seeds, and a run with the smaller load gave 0.253 ps; with 10 samples the two differ by less than the spread of the estimate.
 
 ## Hold stage and bias
 
@@ -45,6 +52,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **SFDR was 65.8 dBc at slow, third-harmonic limited and flat with input frequency** (sfdr at slow). The charge frozen on the x nodes had an HD3 of -81.6 dBc, so the hold stage made the distortion. At 1.08 V and 70 C the OTA had a DC gain of 150 at the centre and only 68 at ±0.4 V of differential output, because the fold nodes sat at 0.26 V and the PMOS sources left their cascodes about 0.1 V at the ends of the 0.34 to 0.74 V swing. The fold nodes were lowered to about 0.23 V and vbpc raised by 80 mV through the bias diodes, and the NMOS cascodes were doubled to 256 um. A DC sweep of the hold stage now predicts -79 dBc of static HD3 at slow. The SFDR is 73.2 dBc at slow and 73.4 dBc at the fast-hot-low crossing (ff, 1.08 V, 70 C, bcs passives).
 - **The new bias levels moved the output common mode by about 3 mV at every corner** (func at typ, 2.8 mV off at the first measured sample against 0.1 mV before). In a DC sweep the OTA needed cmc 3.9 mV above vbcm at typ. A replica cascode at the density of the OTA cascodes made it worse (11.8 mV) and was not kept. The cmc-steered sinks now have 4 um fingers, equal to those of their replica, which leaves cmc within 0.5 mV of vbcm at typ and the first sample 1.4 mV off.
 - **The output common mode was 10.4 mV off at slow_cold with the input common mode at vdd/2 - 0.1 V** (make crossings: func 10.42 mV, sfdr 10.32 mV at the first measured sample, against 10 mV; +1.5 mV at vdd/2 + 0.1 V). In hold, x sits at vcmi plus the output common mode less the held input common mode, so a low input lifts x by 0.1 V, the OTA tail nears the edge of saturation at 1.08 V, and the fold nodes lose current. The output common mode moves by that current over the gm of the cmc-steered sinks. A DC sweep of the OTA against its input common mode (x from 0.1 to 0.32 V, slow_cold) read 0.3 to -11.5 mV of cmc against vbcm. The cmc-steered sinks now carry about two fifths of the fold current (17 fingers of 4.12 um, from 10 of 4 um) and the fold sinks ten fingers (from 14), which halves that slope and centres it between slow_cold and fast: 1.3 to -5.2 mV over the same sweep. func at slow_cold with vdd/2 - 0.1 V now reads 1.1 mV (3.9 mV once the shift is ramped in after the operating point, as the next note under Benches describes); noise at slow and 70 C moved from 170.9 to 171.4 uVrms. A row of the project's own (common_mode_input_low) keeps that case.
+
+- **The held-sample error over mismatch left little yield** (func at typ: gain error -0.81%, offset sigma 2.5 mV, so about 6% of parts missed 1 %FS). The gain error is 1/(Aβ) with an OTA gain of 160 (44 dB) at typ, where the plan had 66 dB; the NMOS cascodes have a gm/gds of about 20 and the fold nodes see about 1.9 kohm. About 70% of the offset variance came from the input pair, through its threshold and its gate length (2 nm on one device moved the offset by 0.86 mV at 64 um), 20% from the cmc-steered sinks and 8% from the fold sinks. The pair is now 96 um wide, which lowers β from 0.83 to 0.76 and raises the noise at typ and 70 C from 174 to 180 uVrms (96/0.2 um read 188 uVrms and was not kept). A 1.8 by 1.8 um capacitor from each x node to the opposite output (0.84% of Cs) adds that much positive feedback in hold, so the gain is Cs/(Cs - Cpf) over the finite loop gain, and the gain error lies between -0.19% and +0.12% over the corners. Over 20 mismatch samples at typ the offset sigma is 1.39 mV and the held-sample error 0.148 %FS on average, 0.423 %FS at three sigma.
+- **The gain-compensation capacitor switched from node a through a transmission gate** put the gate's nonlinear resistance into the sampling path: the sampled HD3 at slow fell to -69 dBc and the SFDR to 73.9 dBc. Tied from x to the opposite output it needs no switch, and the sampled HD3 at slow is -97 dBc.
 
 ## Layout
 
@@ -82,6 +92,12 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The SFDR run took 6 to 8.5 minutes on the extracted core** (sign-off run, eight runs sharing 8 cores), against the 5-minute aim. The 40 ps step limit bound most steps (63000 time points over 1800 ns), and the device evaluation took 88% of the time, so the time goes with the number of Newton iterations. An 80 ps limit with reltol=3e-4 gave 88.56, 77.95 and 90.86 dBc at typ, slow and slow_cold against 88.55, 78.13 and 91.19 dBc at 40 ps and reltol=1e-4, with 36000 time points, in about 60% of the time (290 to 330 s against 509 s at slow_cold, six runs sharing the machine). 80 against 40 ps at reltol=1e-4 moved the SFDR by 0.12 dB at typ and 0.22 dB at slow_cold. reltol=1e-3 moved it by 1.5 dB at typ and was not kept. Run alone with one other run on the machine (`make sim BENCH=sfdr`, typ), the SFDR run now takes 279 s, within the 5-minute aim.
 - **signoff refused the row common_mode_input_low** ("the deck of bench func never uses {input_cm_shift}"), although the B sources of func read {vdd/2 + input_cm_shift}. signoff reads an expression after "=" only up to its first space. The shift now lives in the bench fixture, as the PWL of a voltage source, and the benches' own sources no longer name it.
 
+- **track_bw and core_bw measured 10 to 30 ns into a track phase held open by the clock,** so a quarter of the window had S1 off at slow_cold and its end lay beyond a real 25 ns track phase. Both benches now run the clock as in use, print the turn-on time of S1 (rising clk at the pin to 90% of its final gate-source voltage, worse side), and measure the gain in an 8 ns window from 16 ns after the rising edge, where 13 tones at multiples of 125 MHz are whole. A run whose S1 is not on by 16 ns prints no bandwidth.
+- **dual_func compared channel a with the negated level** (99.999 %FS in its first run), because ngspice read the word a in `if $channel eq a` as a vector. The bench loops over the sign of the level instead.
+- **The crosstalk figure depends on the warm-up** (crosstalk at typ: -103.6, -106.3 and -110.8 dBc with two, three and four cycles skipped). Channel b at rest settles to its own 23.5 uV offset over about ten cycles, and that drift, not coupling from a, sets the figure. Four cycles are kept, as in sfdr; the figure errs high.
+- **signoff_cost.py counted the wait for a free core as run time.** signoff writes each run's command file before the run waits for a core, and the script timed runs from that file. It now times each run from the creation of its log and says so where a file system gives no creation time. The 284 CPU-minutes that it printed for an earlier run therefore overstate that run.
+- **Start-up, settling, feedthrough, power, power-down and noise ran at step limits finer than their figures need.** Halving runs at the corner where each is tightest: startup at 400 ps and reltol 1e-3 gave the same ready times as 200 ps at 1e-4 (347.05 and 397.05 ns at typ and slow_cold, held samples within 0.015 mV), settle at 100 ps 13.015 ns against 13.021 ns at 50 ps (slow), feedthrough at 100 ps -93.339 dB against -93.359 dB (fast), power at 200 ps 1.66329 mW against 1.66328 mW (typ), power-down at 500 ps 23.38 uA against 23.35 uA (fast), noise at 200 ps 175.638 uVrms both (slow, 70 C). A 200 ps limit in loop saved nothing and was reverted. sfdr at 160 ps moved the SFDR by 1.9 dB at typ and stays at 80 ps.
+
 ## Model
 
 Figures in this section come from the model benches at the corner named, on the extracted sampler core and the schematics of the other blocks, unless the entry says otherwise.
@@ -100,3 +116,6 @@ Figures in this section come from the model benches at the corner named, on the 
 - **The model missed the transistor SFDR by 19.6 dB at slow_cold in the clean-clone CI run of 56dd085** (model 71.3 dBc, HD2-limited, against 90.9 dBc). The hold deck's DC sweep had one point, at -3 mV of drive, that read -1.2 mV of output, on a transfer that is otherwise odd to 1e-9 V; the fit's own check only asked that the output rise with the held level, and that point still sorted into place. At that point Newton iteration did not converge within ngspice's 50 iterations, gmin and source stepping failed, and the transient fallback solved a circuit whose x nodes hang on 1 MH inductors, which do not move in its time, so the output sat near 0 V whatever the drive. At slow the first point of the falling sweep, an operating point with its own limit of 100 iterations, did the same. Both limits are now 400, no point of either sweep at any corner needs the fallback, and the fit refuses a sweep whose output does not rise with the drive. The failure first showed after the bench fixture gained its two 0 V sources, which change no DC solution.
 - **The sampled charge read on a floating x node was bent by its junction capacitance.** The sampling deck runs the tone through 20 clock edges on the sampler, its switches and the clock generator, and the first cut read the charge on x in hold with the a nodes at vdd/2. There x swings by about 0.17 V, the junction capacitance on it is nonlinear, and each side read a square term of -0.2% per volt squared, with the sides 20% apart, so the model's HD2 at typ was -90 dBc against -95.8 dBc in the transistors. The deck now holds each x node at vcmi in hold with a gated transconductor into the output, as the amplifier's virtual ground does, and reads the output: at typ the square terms fell to under 1e-4 per volt squared and the model's HD2 to -97.2 dBc. With the sampling decks of the CI run of d8814bb rerun alone, a 40 ps step at a tolerance of 1e-5, or 32 samples in place of 16, moved the model's SFDR by 0.06 and 0.20 dB at typ and by 0.12 and 0.10 dB at slow_cold.
 - **The charge frozen at the sampling instant is fitted at the SFDR tone only.** Each side's frozen charge, beyond its track response at that phase of the tone, is fitted as a2 u² + a3 u³ + u'(d1 u + d2 u²). With one tone, u'² is a constant less ω²u², so a term in the square of the slope cannot be told from the level terms. The frozen charge at slow_cold, read on the floating x node, had an HD3 of -93.6, -97.2 and -88.7 dBc at 61.875, 101.875 and 141.875 MHz, at 209, 192 and 3 degrees, which no single power of the frequency follows; the spectra that the model gives away from 141.875 MHz carry that approximation.
+- **The model missed the transistors away from 141.875 MHz** (at slow_cold the transistors read 83.5 dBc at 61.875 MHz where the model gave about 92.5). With one tone, the slope-squared term cannot be told from the level terms, so fitting the three tones together with such a term was tried first; at slow_cold it missed the transistors by 7.3 dB at 141.875 MHz. Each side's four sampling terms are now fitted separately at 61.875, 101.875 and 141.875 MHz, and the model measures the input frequency from the input's rising zero crossings and interpolates the terms linearly between the tones. The terms are fitted against the model's own track response from the fitted delay, because at slow_cold S1 is on for less than one period of 61.875 MHz before the sampling edge. A comparison at one tone fits that tone alone, which gives the model the same terms there at a third of the cost.
+- **The sampling deck found no operating point at slow_cold** when its tone and common mode came from one behavioural source, because ngspice does not ramp a behavioural source in its transient fallback. The common mode now comes from a plain source. Started with the clock low, the deck left the x nodes without a DC path (singular matrix), so it starts with the clock high.
+- **24 samples a tone in the sampling deck in place of 12** moved the model's SFDR by 0.0, 0.7 and 3.4 dB at typ, slow_cold and fast (model bench), where every spur at fast lies below -95 dBc. The deck takes 24.
