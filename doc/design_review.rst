@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work, and the plan was fixed where a case failed. A
 second reading of the plan added cases 13 to 15, a reading of the first cut added cases 16
 to 22, case 23 came with the drawn core, and cases 24 to 26 with the sequencer and the
-model. Each row below names the test or run that
+model. A reading of the signed-off design added cases 27 to 31 and 40 to 41, and the review
+of the second channel's plan cases 35 and 39. Each row below names the test or run that
 covers the case in this repository, or says that it is still open and where it will be
 covered. Benches are in ``benches/`` and rows in ``signoff/snotrack.toml`` and its locked
 limits.
@@ -237,3 +238,78 @@ limits.
      - Row model_agreement at every corner: 1.19, 0.69, 1.29 and 2.32 dB at typ, slow,
        slow_cold and fast in the last sign-off run. Row model_sfdr_typ catches the planted
        Cb fault.
+   * - 27
+     - With a gain error of -0.81% and an offset sigma of 2.5 mV at typ, about 6% of parts
+       miss 1 %FS of held-sample error, and five samples say little about it.
+     - serious
+     - The OTA input pair is 96 um wide, which lowers the offset sigma to 1.39 mV, and a
+       capacitor of 0.84% of Cs from each x node to the opposite output cancels the gain
+       error of the finite loop gain (-0.19% to +0.12% over the corners).
+     - Row function_mismatch holds the held-sample error at three sigma over 20 samples at
+       typ; func prints gain_error_pct and offset_mv.
+   * - 28
+     - The sampling terms of the model are fitted at 141.875 MHz alone, and away from it the
+       model misses the transistors by 6 to 9 dB at slow_cold and fast.
+     - serious
+     - The terms are fitted at 61.875, 101.875 and 141.875 MHz and interpolated in the input
+       frequency; a comparison at one tone fits that tone.
+     - Row model_agreement_low compares the model with the transistors at 61.875 MHz at
+       slow_cold; ``make spectra`` fits the three tones (doc/spectra.md).
+   * - 29
+     - The datasheet's SFDR range ignores the crossings inside its own conditions (74.1 dBc
+       at fast, 1.08 V and 70 C; 71.4 dBc there with the input common mode 0.1 V high), and
+       the README cited a start-up that its run did not give.
+     - minor
+     - The datasheet takes minimum and maximum over the CI run and the crossings run and
+       names the condition and run of each. The start-up figures come from the cited run.
+     - Rows sfdr_fast_hot_low (at least 58 dBc) and sfdr_fast_hot_low_stretch (64 dBc,
+       printed) run sfdr at fast with 1.08 V, 70 C and the input common mode at vdd/2 + 0.1 V.
+   * - 30
+     - With en at 299 ns, the end of the clock's low half, a CMFB switch PMOS reaches 1.4156 V
+       at fast, because the first track starts 0.5 ns after en.
+     - serious
+     - en reaches the enable latch through an RC hold-off of 20 to 48 ns, so no track starts
+       while the bias lines are still rising; en falling still clears the latch at once.
+     - ``vstress`` raises en at 255, 270, 282, 294 and 299 ns and keeps the worst device
+       (rows stress and stress_hot).
+   * - 31
+     - S1 turns on about 15 ns into track at slow_cold, and track_bw measures 10 to 30 ns
+       into a track phase held open by the clock.
+     - serious
+     - pgate has its own track in the drawn core, away from the rising gate, and S1 turns on
+       in 11.8 ns at slow_cold; the 3 ns aimed at is listed in signoff/pending. track_bw and
+       core_bw measure inside the running clock's track phase, from 16 ns after the rising
+       edge, with every tone whole in the 8 ns window.
+     - Row turn_on holds the turn-on time of S1 (rising clk to 90% of its final gate-source
+       voltage) at every corner; rows bandwidth and core_bandwidth.
+   * - 35
+     - Two clock generators give a channel skew sigma of 0.51 ps, above the 0.3 ps that the
+       phase measurement needs.
+     - serious
+     - snotrack_dual drives both channels from one clock generator with equal wiring, and
+       the xp-xn device of S2 is four separate devices. The skew drift over the corners is
+       not built yet (signoff/pending).
+     - ``aperture`` runs on snotrack_dual over 10 samples (locked stretch row aperture, and
+       stretch row channel_skew at 0.3 ps).
+   * - 39
+     - Crosstalk from a strong channel a into a weak channel b of -80 dBc gives 0.057 degrees
+       with b 20 dB below a.
+     - minor
+     - The channels share only the clock generator and the bias block, with their own
+       wiring.
+     - Row crosstalk holds b's held output at the tone bin at most -90 dBc against a
+       full-scale tone on a (``crosstalk`` at typ).
+   * - 40
+     - CI fails at random on a clean clone: two KLayout runs that share a temporary folder
+       lose each other's PCell file.
+     - serious
+     - Every KLayout run of the Makefile gets a temporary folder of its own under build/.
+     - tests/test_layout_concurrency.py runs ``make layout`` in six clean copies at once and
+       fails if one fails.
+   * - 41
+     - The sign-off takes 205 minutes of user CPU time on 8 cores, about 105 minutes on a
+       2-core machine, before the second channel adds its benches.
+     - serious
+     - Step limits proven coarser by halving runs, the model's comparison at one tone fits
+       that tone alone, and signoff_cost.py times each run from its start.
+     - The README states the CPU and wall time of the cited CI run.
