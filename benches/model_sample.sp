@@ -4,7 +4,9 @@
 * that came before, a 40 ps limit at a tolerance of 1e-5, or 32 samples, moved the model's SFDR
 * by at most 0.2 dB at typ and slow_cold. Here 24 samples a tone in place of 12 moved it by 0.0,
 * 0.7 and 3.4 dB at typ, slow_cold and fast, where every spur lies below -95 dBc.
-.option method=gear reltol=3e-4 trtol=1
+* Allow 400 iterations for the operating point. At slow_cold gmin and source stepping fail, and
+* with the default iteration limit the transient fallback stopped on "timestep too small".
+.option method=gear reltol=3e-4 trtol=1 itl1=400 itl2=400
 .param tone=141.875meg amplitude=0.4
 .param skip=4 count=24
 .csparam stop={25n + (skip + count - 1)*50n + 11n}
