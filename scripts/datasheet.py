@@ -184,10 +184,28 @@ def datasheet(run, sampler, crossings, label, crossings_label, root):
     add("differential phase margin", ["stability_dm"], 1, "deg", "loop", "at least 60")
     add("common-mode phase margin", ["stability_cm"], 1, "deg", "loop", "at least 45")
     add("start-up, worse of power-up and enable", ["startup"], 0, "ns", "startup", "at most 1000")
+    add("S1 turn-on after the rising clk edge", ["turn_on"], 1, "ns", "track_bw", "at most 14")
     add("aperture-delay sigma between the channels, 10 samples", ["aperture"], 2, "ps", "aperture", "stretch, at most 1", crossing=False)
     add("output common mode against vocm at the first sample", COMMON_MODE_ROWS, 1, "mV", "every bench that holds samples", "at most 10")
     add("power-down supply current, bench current included", ["powerdown_current"], 1, "uA", "powerdown", "at most 25")
     add("model SFDR against the transistors", ["model_agreement"], 2, "dB", "model", "at most 3", source="model and extracted core")
+    add("the same at 61.875 MHz, slow_cold", ["model_agreement_low"], 2, "dB", "model", "at most 3", crossing=False,
+        source="model and extracted core")
+
+    # collect the two-channel table
+    dual = []
+    for name, names, digits, unit, bench, limit in (
+            ("held-sample error, worse channel", ["dual_function"], 3, "%FS", "dual_func", "at most 1"),
+            ("SFDR at 141.875 MHz, worse channel", ["dual_sfdr"], 1, "dBc", "dual_sfdr", "at least 58"),
+            ("output common mode at the first sample, worse channel", ["dual_common_mode_func", "dual_common_mode_sfdr"], 1, "mV",
+             "dual_func, dual_sfdr", "at most 10"),
+            ("crosstalk from a full-scale tone on a into b at rest", ["crosstalk"], 1, "dBc", "crosstalk", "at most -90"),
+            ("sampling skew between the channels, sigma of 10 samples", ["channel_skew"], 3, "ps", "aperture", "stretch, at most 0.3")):
+        found = {}
+        for each in names:
+            found.update(row(values, each))
+        text, place = extremes([("CI", found)], digits)
+        dual.append(f"| {name} | {limit} | {' | '.join(text)} | {unit} | extracted core | {bench} | {place} |")
     text, place = extremes([("CI", row(core, "core_bandwidth", CORNERS))], 0)
     table.insert(3, f"| core bandwidth, drawn core alone | at least 500 | {' | '.join(text)} | MHz | extracted core | core_bw | {place} |")
 
@@ -223,7 +241,7 @@ def datasheet(run, sampler, crossings, label, crossings_label, root):
 
     return TEMPLATE.format(
         label=label, crossings_label=crossings_label, sample_count=len(samples),
-        table="\n".join(table),
+        table="\n".join(table), dual="\n".join(dual),
         model="\n".join(model_lines),
         offset_typ=typical["offset_mv"], gain_typ=typical["gain_error_pct"],
         offset_sigma=statistics.stdev(offsets), offset_worst=max(offsets, key=abs),
@@ -289,9 +307,17 @@ The model figures come from the model bench, which characterises the blocks at e
 |---|---|---|---|
 {model}
 
+## Two channels
+
+snotrack_dual holds two channels of this block on one clock generator and one bias block, with ports inp_a, inn_a, inp_b, inn_b, outp_a, outn_a, outp_b and outn_b in place of inp, inn, outp and outn, and clk, en, ibias, vdd and vss shared. Its figures come from the CI run at typ:
+
+| Parameter | Limit | Min | Typ | Max | Unit | Source | Bench | Min, max at |
+|---|---|---|---|---|---|---|---|---|
+{dual}
+
 ## Offset and gain error
 
-The func bench fits a straight line through eight held levels from -FS to +FS. At typ the input-referred offset is {offset_typ:.3f} mV and the gain error {gain_typ:.3f}%. Over the {sample_count} mismatch samples at typ the offset has a standard deviation of {offset_sigma:.3f} mV (worst {offset_worst:.3f} mV), and the gain error averages {gain_mean:.3f}% with a standard deviation of {gain_sigma:.3f}%. The gain error comes from the finite loop gain and the parasitic capacitance at the OTA input in the flip-around hold stage.
+The func bench fits a straight line through eight held levels from -FS to +FS. At typ the input-referred offset is {offset_typ:.3f} mV and the gain error {gain_typ:.3f}%. Over the {sample_count} mismatch samples at typ the offset has a standard deviation of {offset_sigma:.3f} mV (worst {offset_worst:.3f} mV), and the gain error averages {gain_mean:.3f}% with a standard deviation of {gain_sigma:.3f}%. The finite loop gain of the flip-around hold stage would take about 0.8% off the held level, and a capacitor of 0.84% of Cs from each x node to the opposite output cancels most of it, so the gain error follows the OTA's gain over the corners.
 
 ## Timing
 
@@ -319,7 +345,7 @@ SFDR against input frequency from 50 to 150 MHz, from the model at each corner (
 
 ![SFDR against input frequency](spectra_typ.png)
 
-Track-mode gain against frequency at each corner (track_bw bench of the run above, 10 mV tones in one 20 ns window):
+Track-mode gain against frequency at each corner, against the 125 MHz tone (track_bw bench of the run above, 10 mV tones in an 8 ns window of a running track phase):
 
 ![Track-mode gain](datasheet_track_gain.png)
 

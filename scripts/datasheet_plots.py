@@ -76,11 +76,12 @@ def track_gain(top, out):
                     points.append((float(match[1]), float(match[2])))
         if len(points) < 5:
             raise PlotError(f"track_bw at {corner}: {len(points)} tone lines in its log")
-        frequency, gain = zip(*([(50.0, 0.0)] + points))
+        # add the lowest tone, the reference of the others, at half the first printed one
+        frequency, gain = zip(*([(points[0][0] / 2, 0.0)] + points))
         axes.semilogx(frequency, gain, "o-", markersize=3, label=corner)
     axes.axhline(-3, color="gray", linestyle=":")
     axes.set_xlabel("input frequency (MHz)")
-    axes.set_ylabel("gain against 50 MHz (dB)")
+    axes.set_ylabel("gain against the lowest tone (dB)")
     axes.set_title("Track-mode gain, source to Cs")
     finish(figure, axes, out)
 
