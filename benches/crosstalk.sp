@@ -36,10 +36,11 @@ echo "step limit $&limit s"
 save v(clk) v(outp_a) v(outn_a) v(outp_b) v(outn_b)
 
 * run four warm-up cycles and 32 samples
-* Channel b settles to its own offset (23.5 uV at typ) over about ten cycles, and that drift,
-* not crosstalk, sets the figure: -103.6, -106.3 and -110.8 dBc with two, three and four
-* cycles skipped, in the run at typ with the extracted core. It errs high, so four cycles
-* are kept, as in sfdr. A 40 ps step limit gave -110.6 dBc against -110.8 at 80 ps.
+* Channel b settles to its own offset over about ten cycles, and that drift, not crosstalk,
+* can set the figure: before the S2 reset device was split, with 23.5 uV of offset at typ,
+* two, three and four skipped cycles read -103.6, -106.3 and -110.8 dBc, and a 40 ps step
+* limit -110.6 dBc against -110.8 at 80 ps. The drift errs high, so four cycles are kept, as
+* in sfdr.
 tran $&limit 1800n 0 $&limit
 
 * write the held outputs of both channels for the spectrum

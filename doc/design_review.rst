@@ -210,8 +210,8 @@ limits.
        sfdr_mismatch over 5 samples.
    * - 24
      - valid must rise after the slower of the two starts (power-up, and enable after a
-       long disable), which read 497 ns at slow in an earlier run and 447 ns in the last
-       sign-off run before this count was set.
+       long disable), which read 497 ns at slow in an earlier design and 397 ns at slow and
+       slow_cold in the CI run that the README cites.
      - serious
      - valid rises 12 clock cycles (600 ns) after en, 103 ns past the slowest start seen.
        The sequencer refuses a count above 16 cycles.

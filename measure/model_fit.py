@@ -71,7 +71,9 @@ def delay_polynomial(time, level, response, degree):
     if rank < degree + 3:
         raise MeasurementError("the record does not fix the delay polynomial")
     tau = list(solution[2:])
-    if not 0 < tau[0] < 1e-9:
+    # A weak switch (a bootstrap that has lost its capacitor) is still a pole to fit, but one
+    # slower than a fifth of the 25 ns track phase would not settle in track.
+    if not 0 < tau[0] < 5e-9:
         raise MeasurementError(f"a time constant of {tau[0] * 1e12:.1f} ps is no track pole")
     return tau
 

@@ -1,7 +1,7 @@
 // Track-and-hold sequencer
 
 module snotrack_seq #(
-  parameter int VALID_CYCLES = 12  // 600 ns, past the worst startup ready time of 447 ns (497 ns at slow in an earlier run)
+  parameter int VALID_CYCLES = 12  // 600 ns, past the worst startup ready time of 397 ns (497 ns at slow in an earlier design)
 ) (
   input  logic clk,
   input  logic rst_n,

@@ -82,6 +82,20 @@ def test_delay_polynomial_refuses_a_short_or_backward_record():
         model_fit.delay_polynomial(time[::-1], level[::-1], response[::-1], 2)
 
 
+def test_delay_polynomial_fits_a_weak_switch():
+    # a 2 ns pole, as the switch with its bootstrap capacitor on vss gives
+    time, level, response = first_order_record(lambda u: 2e-9 + 0.5e-9 * u)
+    tau = model_fit.delay_polynomial(time, level, response, 2)
+    assert tau[0] == pytest.approx(2e-9, rel=1e-3)
+    assert tau[1] == pytest.approx(0.5e-9, rel=1e-2)
+
+
+def test_delay_polynomial_refuses_a_pole_slower_than_track():
+    time, level, response = first_order_record(lambda u: 8e-9)
+    with pytest.raises(MeasurementError):
+        model_fit.delay_polynomial(time, level, response, 2)
+
+
 def test_delay_polynomial_refuses_a_lead():
     time, level, response = first_order_record(lambda u: 110e-12)
     with pytest.raises(MeasurementError):

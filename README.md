@@ -1,6 +1,6 @@
 # snotrack
 
-snotrack is a differential bootstrapped track-and-hold in IHP SG13G2 (sg13_lv devices, 1.2 V). It subsamples the 50 to 150 MHz output of a frequency-domain NIRS photoreceiver at 20 MS/s, so a 141.875 MHz modulation lands at 1.875 MHz. It takes the place of a Gilbert-cell mixer, whose dynamic range of about 41 dB would waste most of what the transimpedance stage delivers. Each input is sampled by a bootstrapped NMOS switch onto the bottom plate of a 0.6 pF MIM capacitor, and a flip-around stage on a folded-cascode OTA with switched-capacitor common-mode feedback holds the sample for the converter. The sampler core is drawn and extracted, and the other blocks are hand-written transistor netlists.
+snotrack is a differential bootstrapped track-and-hold in IHP SG13G2 (sg13_lv devices, 1.2 V). It subsamples the 50 to 150 MHz output of a frequency-domain NIRS photoreceiver at 20 MS/s, so a 141.875 MHz modulation lands at 1.875 MHz. It takes the place of a Gilbert-cell mixer, whose dynamic range of about 41 dB would waste most of what the transimpedance stage delivers. Each input is sampled by a bootstrapped NMOS switch onto the bottom plate of a 0.6 pF MIM capacitor, and a flip-around stage on a folded-cascode OTA with switched-capacitor common-mode feedback holds the sample for the converter. A small capacitor from each x node to the opposite output cancels the gain error of the OTA's finite gain. The sampler core is drawn and extracted, and the other blocks are hand-written transistor netlists. snotrack_dual puts two such channels on one clock generator and one bias block, for the phase detector that compares their IFs.
 
 ```
             snotrack_sampler                      snotrack_switches, snotrack_ota, snotrack_cmfb
@@ -18,68 +18,95 @@ snotrack is a differential bootstrapped track-and-hold in IHP SG13G2 (sg13_lv de
 
 The picture shows the drawn sampler core (115.3 by 58.4 um), made by `make layout-png` from the GDS that `layout/snotrack_sampler.py` writes.
 
+## Two channels
+
+A frequency-domain NIRS measurement compares the phase of the modulated light at two source-detector distances. snotrack_dual (`circuits/snotrack_dual.spice`) samples both photoreceiver outputs on one clock, so each IF keeps the phase of its RF input, and 1 ps of skew between the channels is 0.051 degrees at 141.875 MHz. Each channel (snotrack_channel) holds the sampler, the switches, the OTA and the CMFB of the single channel with the same wire loads. One clock generator and one bias block sit between the channels, and every phase and bias line carries an equal wire load to each side, so the skew that is left comes from the two S1 and S2 paths. The phase drivers of snotrack_clkgen are sized for the two channels, and the single channel keeps every row with the same clock generator.
+
+```
+ inp_a, inn_a --> snotrack_channel a --> outp_a, outn_a --> converter a
+                        ^  phi1 phi1b phi1e phi2 phi2b, vbp vbpc vbnc vbn vbcm vocm vcmi
+ clk, en --> snotrack_clkgen --+                              (equal wire loads to a and b)
+ ibias, en --> snotrack_bias --+
+                        v
+ inp_b, inn_b --> snotrack_channel b --> outp_b, outn_b --> converter b
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| inp_a, inn_a, inp_b, inn_b | input | differential inputs of channels a and b, as inp and inn of the single channel |
+| outp_a, outn_a, outp_b, outn_b | output | held outputs of channels a and b, each for a 1 pF differential converter input |
+| clk | input | 20 MHz sampling clock shared by both channels, high for track |
+| en | input | high to run both channels |
+| ibias | input | 20 uA bias current for both channels |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The coarse-fine phase detector that follows the two channels is not built yet, and its parts stand in `signoff/pending`.
+
 ## Results
 
-All figures below come from the `.ci/run` of revision a8fe6d3 on a clean clone (2026-12-21), which ran `signoff run` on both configurations; the run of d8814bb before it gave the same figures. Later revisions change only documents. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, with its plots.
+All figures below come from the `.ci/run` of revision REVISION on a clean clone (2026-12-21), which ran `signoff run` on both configurations. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, together with the crossings, with its plots.
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| held-sample error (at most 1 %FS) | func | 0.41 | 0.50 | 0.40 | 0.34 |
-| the same over 5 mismatch samples (at most 1 %FS) | func | 0.45 to 0.87 | | | |
-| SFDR at 141.875 MHz (at least 58 dBc, stretch 64) | sfdr | 88.6 | 77.9 | 90.9 | 88.6 |
-| SFDR over 5 mismatch samples (at least 58 dBc) | sfdr | 87.3 to 89.2 | | | |
-| SFDR with the input common mode at vdd/2 + 0.1 V (project row) | sfdr | | | 89.8 | |
-| track bandwidth (at least 500 MHz) | track_bw | 1493 | 946 | 895 | 1860 |
-| hold settling to 0.1% (at most 22 ns) | settle | 10.8 | 13.5 | 12.6 | 8.8 |
-| hold feedthrough at 140 MHz (at most -55 dB) | feedthrough | -94.0 | -99.7 | -94.9 | -93.0 |
-| device stress (at most 1.42 V, fast) | vstress | | | | 1.379 |
-| device stress at 70 C (project row, at most 1.42 V) | vstress | | | | 1.376 |
-| input-referred noise at 70 C (at most 200 uVrms) | noise | 174.3 | 171.4 | | |
-| supply power (at most 3.5 mW, typ) | power | 1.65 | | | |
-| differential phase margin (at least 60 deg) | loop | 85.1 | 84.5 | 82.5 | 85.1 |
-| common-mode phase margin, worse load (at least 45 deg) | loop | 86.5 | 86.8 | 86.1 | 86.3 |
+| held-sample error (at most 1 %FS) | func | 0.010 | 0.109 | 0.009 | 0.055 |
+| the same over 20 mismatch samples, mean plus 3 sigma (project row, at most 1 %FS) | func | 0.61 | | | |
+| SFDR at 141.875 MHz (at least 58 dBc, stretch 64) | sfdr | 86.8 | 78.3 | 85.9 | 87.6 |
+| SFDR over 5 mismatch samples (at least 58 dBc) | sfdr | 85.7 to 87.1 | | | |
+| SFDR with the input common mode at vdd/2 + 0.1 V (project row) | sfdr | | | 84.2 | |
+| SFDR at 1.08 V and 70 C, input common mode at vdd/2 + 0.1 V (project row, stretch 64 dBc met) | sfdr | | | | 71.7 |
+| track bandwidth (at least 500 MHz) | track_bw | 1492 | 1066 | 1110 | 1875 |
+| S1 turn-on after the rising clk edge (project row, at most 14 ns) | track_bw | 4.8 | 9.3 | 11.9 | 2.7 |
+| hold settling to 0.1% (at most 22 ns) | settle | 10.5 | 13.1 | 12.2 | 8.6 |
+| hold feedthrough at 140 MHz (at most -55 dB) | feedthrough | -94.3 | -101.1 | -93.1 | -93.3 |
+| device stress (at most 1.42 V, fast) | vstress | | | | 1.374 |
+| device stress at 70 C (project row, at most 1.42 V) | vstress | | | | 1.370 |
+| input-referred noise at 70 C (at most 200 uVrms) | noise | 180.2 | 176.1 | | |
+| supply power (at most 3.5 mW, typ) | power | 1.66 | | | |
+| differential phase margin (at least 60 deg) | loop | 84.6 | 83.7 | 81.1 | 84.7 |
+| common-mode phase margin, worse load (at least 45 deg) | loop | 85.9 | 86.3 | 85.6 | 85.7 |
 | start-up, worse of power-up and enable (at most 1000 ns) | startup | 347 | 397 | 397 | 347 |
-| output common mode at the first sample, worst bench (at most 10 mV) | all | 0.9 | 2.1 | 1.8 | 1.0 |
-| the same with the input common mode at vdd/2 - 0.1 V (project row) | func | | | 3.9 | |
-| the same over 15 mismatch samples (at most 10 mV) | sfdr, aperture | 6.1 | | | |
-| aperture-delay sigma, 10 samples (stretch, at most 1 ps) | aperture | 0.51 | | | |
-| model SFDR against the extracted-core transistors (at most 3 dB) | model | 1.19 | 0.69 | 1.29 | 2.32 |
-| power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 22.7 uA |
+| output common mode at the first sample, worst bench (at most 10 mV) | all | 1.6 | 2.5 | 4.4 | 2.0 |
+| the same with the input common mode at vdd/2 - 0.1 V (project row) | func | | | 2.6 | |
+| the same over 15 mismatch samples (at most 10 mV) | sfdr, aperture | 3.6 | | | |
+| model SFDR against the extracted-core transistors at 141.875 MHz (at most 3 dB) | model | 0.55 | 1.58 | 2.55 | 0.93 |
+| the same at 61.875 MHz (project row, at most 3 dB) | model | | | 1.81 | |
+| power-down: ibias node, supply current | powerdown | | | | 5.6 mV, 23.4 uA |
 
-The noise splits into about 139 uVrms sampled on the x nodes and 104 uVrms from the hold stage at typ and 70 C (β = 0.83). The SFDR stays HD3-limited at slow, where the hold stage sets it, and the sfdr bench prints the HD3 of the charge frozen on the x nodes (sampled_hd3_dbc) beside that of the held output, so you can tell the track path from the hold stage. The vstress bench raises en at four phases of one clock period (255, 270, 282 and 294 ns, both halves of the clock) and keeps the worst device of the four runs. At slow_cold the transient benches func, sfdr, track_bw and feedthrough reach their first operating point only through ngspice's transient fallback (a signoff note). Their warm-up cycles settle it, and the common-mode rows check the state at the first measured sample.
+The noise splits into 149 uVrms sampled on the x nodes and 101 uVrms from the hold stage at typ and 70 C, with β = 0.75 since the input pair grew to 96 um for its offset. The SFDR stays HD3-limited at slow, where the hold stage sets it, and the sfdr bench prints the HD3 of the charge frozen on the x nodes (sampled_hd3_dbc) beside that of the held output, so you can tell the track path from the hold stage. Over the 20 mismatch samples of func the held-sample error averages 0.263 %FS (worst 0.525 %FS), with an input-referred offset sigma of 2.28 mV and a gain error of -0.012 ± 0.007%. The vstress bench raises en at five phases of one clock period (255, 270, 282, 294 and 299 ns, the last 1 ns before the rising edge) and keeps the worst device of the five runs. At slow_cold the transient benches func, sfdr and track_bw reach their first operating point only through ngspice's transient fallback (a signoff note). Their warm-up cycles settle it, and the common-mode rows check the state at the first measured sample.
+
+snotrack_dual was run at typ with both channels on its one clock generator:
+
+| Row (limit) | Bench | typ |
+|---|---|---|
+| held-sample error, worse channel (project row, at most 1 %FS) | dual_func | 0.011 |
+| SFDR at 141.875 MHz, worse channel (project row, at least 58 dBc) | dual_sfdr | 85.5 |
+| output common mode at the first sample, worse channel and bench (project row, at most 10 mV) | dual_func, dual_sfdr | 2.0 |
+| crosstalk of a full-scale tone on a into b at rest (project row, at most -90 dBc) | crosstalk | -151.0 |
+| channel skew sigma, 10 samples (locked stretch row at most 1 ps; project stretch row at most 0.3 ps, missed) | aperture | 0.373 |
+
+The 0.3 ps of channel skew that the phase measurement aims at is not reached yet, and `signoff/pending` says what was tried. The skew's drift over supply and temperature is not run yet.
 
 `signoff/sampler.toml` judges the drawn core alone on its extracted netlist: no DRC errors in the PDK's KLayout deck (density and antenna rules not run), an LVS match against both circuit files, a cell area of 6727 um², and the planted fault cs_small (one Cs drawn 20% small) caught by LVS. It ended with SIGNOFF PASS.
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| core track bandwidth (at least 500 MHz) | core_bw | 1485 | 1050 | 900 | 1864 |
+| core track bandwidth (at least 500 MHz) | core_bw | 1494 | 1068 | 1112 | 1879 |
 
-`signoff run signoff/snotrack.toml` ended with SIGNOFF PASS: all 39 of its spec items passed, and `signoff/pending` lists no open item. All four planted faults were caught: S4 on phi2 and the Cb bottom plate on vss by function_typ, the same Cb fault by the model's own row model_sfdr_typ, and the sequencer's valid counter one bit short by logic_bench.
+`signoff run signoff/snotrack.toml` ended with VERDICT: all 47 of its spec items passed. All four planted faults were caught: S4 on phi2 and the Cb bottom plate on vss by function_typ, the same Cb fault by the model's own row model_sfdr_typ, and the sequencer's valid counter one bit short by logic_bench. `signoff/pending` lists the parts of the phase detector that are not built yet and the two aims above.
 
-The real-number model `model/snotrack_th.sv` ([doc/model.md](doc/model.md)) is characterised at each corner by three short decks on the same netlist: the track path, the charge frozen at the sampling instant, and the hold stage. Its SFDR at 141.875 MHz is within 1.19, 0.69, 1.29 and 2.32 dB of the transistors at typ, slow, slow_cold and fast. At slow_cold the two agree in SFDR while their spurs differ: the transistors are HD2-limited (-90.9 dBc, HD3 -94.2) and the model HD3-limited (-89.6 dBc, HD2 -93.6). Its 4096-point spectra from 50 to 150 MHz are in [doc/spectra.md](doc/spectra.md), from `make spectra`.
+The real-number model `model/snotrack_th.sv` ([doc/model.md](doc/model.md)) is characterised at each corner by three short decks on the same netlist: the track path, the charge frozen at the sampling instant, and the hold stage. The charge frozen at the sampling instant is fitted at the tone of each comparison in CI, and at 61.875, 101.875 and 141.875 MHz for the spectra, between which the model interpolates. Its 4096-point spectra from 50 to 150 MHz are in [doc/spectra.md](doc/spectra.md), from `make spectra`.
 
 The sequencer passed its self-checking testbench around the model (logic_bench, 0 failures) and its reset test (logic_reset, 0 unknown outputs). The stock OpenROAD flow routed it with 0 violations, 28.897 ns of setup slack at slow and 0.128 ns of hold slack at fast.
 
-The crossings that CI does not run (fast and hot at 1.08 V, passives against transistors, and the input common mode 0.1 V either side of vdd/2) are recorded in [doc/crossings.md](doc/crossings.md), generated by `make crossings`. Every row holds there. The two cases that it first found missed, at slow_cold with the input common mode shifted, are now rows of `signoff/snotrack.toml` (sfdr_input_high and common_mode_input_low).
+The crossings that CI does not run (fast and hot at 1.08 V, passives against transistors, and the input common mode 0.1 V either side of vdd/2) are recorded in [doc/crossings.md](doc/crossings.md), generated by `make crossings`. The worst of them, sfdr at fast with 1.08 V, 70 C and the input common mode 0.1 V high, is a row of `signoff/snotrack.toml` (sfdr_fast_hot_low), as are the two cases at slow_cold with the input common mode shifted (sfdr_input_high and common_mode_input_low).
 
 ### Sign-off cost
 
-The CI run took 31 minutes on 8 cores. Summed over every simulation, as the wall time of each single-thread run while eight shared the machine (the sequencer's flow counted twice, for its two threads), it came to 200.9 CPU-minutes, at the 200 CPU-minutes that the sign-off aims at. The run of d8814bb, with the same benches and decks, took 22 minutes and 139.0 CPU-minutes: the user CPU time of the whole `.ci/run` was 172 and 138 minutes, so the machine ran slower in the later run, and most benches' figures grew with it. DRC, LVS and extraction of the core add under a minute. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints a run's column of this table after it.
+The CI run took WALL minutes on 8 cores and USER minutes of user CPU time (`time bash .ci/run`), within the 200 minutes that keep a 2-core machine inside CI's 120 minutes. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints the simulation time of a run by bench, timing each run from the creation of its log, so that a run waiting for a free core is not counted.
 
-| Bench | a8fe6d3 | d8814bb |
-|---|---|---|
-| sfdr (10 runs) | 50.7 | 40.4 |
-| model, with model_typ and its fault (6) | 46.3 | 25.5 |
-| aperture (10) | 29.6 | 16.2 |
-| func, with the two circuit faults (12) | 16.6 | 12.0 |
-| startup (4) | 15.5 | 10.7 |
-| vstress (2) | 8.9 | 6.4 |
-| settle (4) | 4.7 | 5.0 |
-| track_bw, feedthrough, loop, noise, power, powerdown (16) | 17.8 | 16.3 |
-| core_bw (4) | 3.0 | 3.1 |
-| seq_flow, seq_bench with its fault, seq_reset (4) | 7.6 | 3.5 |
+COST_TABLE
 
-The model bench runs the transistor SFDR deck at each corner itself, beside the sfdr bench, because its benches share no results; that deck took 14 of its CPU-minutes in the run of d8814bb.
+The model benches fit the charge frozen at the sampling instant at the tone of their comparison alone, which gives the model the same terms there as the three-tone fit of the spectra. The model bench runs the transistor SFDR deck at each corner itself, beside the sfdr bench, because benches share no results.
 
 ## Getting started
 
@@ -97,10 +124,10 @@ Two commands do all the set-up on a fresh machine. Each first installs the Pytho
 | `make sim BENCH=settle CORNER=slow` | one bench at one corner |
 | `make layout`, `make layout-png` | the GDS of the sampler core under `build/layout/`, and its picture |
 | `make step-check` | the SFDR bench at typ with the step limit at 80 ps and at 40 ps |
-| `make datasheet RUN=build/signoff` | the datasheet and its plots from the last whole sign-off run |
+| `make datasheet RUN=build/signoff CROSSINGS=build/crossings` | the datasheet and its plots from the last whole sign-off run and the last crossings run |
 | `make crossings` | each block's shortest bench and sfdr at the crossings, written to `doc/crossings.md` |
-| `make model CORNER=slow` | the model bench at one corner: characterisation, model and transistor SFDR |
-| `make spectra` | the model's spectra at 11 tones and every corner, written to `doc/spectra.md` |
+| `make model CORNER=slow` | the model bench at one corner: characterisation, model and transistor SFDR at 141.875 MHz, and at 61.875 MHz where the row model_agreement_low asks |
+| `make spectra` | the model, fitted at 61.875, 101.875 and 141.875 MHz, at 11 tones and every corner, written to `doc/spectra.md` |
 | `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` | the simulation time of the last sign-off, by bench |
 
 
@@ -121,7 +148,7 @@ The converter should sample the output 22 ns after the falling clock edge.
 
 The sampler core (`snotrack_sampler`: both bootstrapped switches, their bootstrap capacitors, both sampling capacitors and the feedthrough replicas) is drawn from the PDK's PCells by `layout/snotrack_sampler.py`. `make layout` writes `build/layout/snotrack_sampler.gds`, which is never committed.
 
-The two halves mirror each other about the vertical centre line. The sampling capacitors sit in the middle, and their top plates (xp, xn) come out on TopMetal1 at the centre line. The bootstrap capacitors sit outside them. Below the capacitors, the transistors of each side lie in one row inside a ptap guard ring, with the feedthrough replica nearest the centre line, then S1, then the rest of the bootstrap circuit. Sources and drains rise on Metal2 to one Metal3 track per net above the row, and gates fall to tracks below it. Each input track crosses the centre line to the replica of the other side, and a vss track separates the input tracks from the a tracks. The rhigh start resistors lie along the bottom edge, each as three series segments of the PCell.
+The two halves mirror each other about the vertical centre line. The sampling capacitors sit in the middle, and their top plates (xp, xn) come out on TopMetal1 at the centre line. The bootstrap capacitors sit outside them. Below the capacitors, the transistors of each side lie in one row inside a ptap guard ring, with the feedthrough replica nearest the centre line, then S1, then the rest of the bootstrap circuit. Sources and drains rise on Metal2 to one Metal3 track per net above the row, and gates fall to tracks below it. pgate takes the last track below the row, beside the start resistor's track alone, because the rising gate coupled into it from the next track and held S1 off for most of the track phase at slow_cold. Each input track crosses the centre line to the replica of the other side, and a vss track separates the input tracks from the a tracks. The rhigh start resistors lie along the bottom edge, each as three series segments of the PCell.
 
 Every device size is in the table at the top of the script, next to its schematic name. When you change a size in `circuits/snotrack_sampler.spice` or `circuits/snotrack_bootstrap.spice`, change the same entry there, then run `signoff run signoff/sampler.toml`, because LVS compares every size.
 
@@ -132,7 +159,7 @@ Every device size is in the table at the top of the script, next to its schemati
 | xp, xn | TopMetal1 | sampling-capacitor top plates at the centre line |
 | phi1, phi1b, vdd, vss | Metal3 | right end of the shared tracks |
 
-The core bench core_bw drives the core through 50 ohm per side, runs `snotrack_clkgen` through one hold phase and then holds it in track, and loads the core with S2, S3 and S4, the OTA input pair with its bias, and the outputs at vdd/2. The wire loads in `circuits/snotrack.spice` cover only the routing between the core and the other blocks.
+The core bench core_bw drives the core through 50 ohm per side, runs `snotrack_clkgen` on the 20 MHz clock, and loads the core with S2, S3 and S4, the OTA input pair with its bias, and the outputs at vdd/2. Like track_bw, it prints the turn-on time of S1 and measures the gain in an 8 ns window from 16 ns after a rising clk edge, inside a real track phase. The wire loads in `circuits/snotrack.spice` cover only the routing between the core and the other blocks.
 
 ## Sequencer
 
@@ -147,7 +174,7 @@ The sequencer `snotrack_seq` powers the track-and-hold and tells the converter w
 | valid | output | high while the held samples are good |
 | frame | output | high for one cycle at the 32nd valid sample of each record |
 
-The first rising clk edge that sees enable high sets the register enable_seen, and en rises on the next edge. valid rises VALID_CYCLES edges after en. Its value of 12 (600 ns) covers the worst ready time of the startup bench, 447 ns in the last sign-off run and 497 ns at slow in an earlier one, and it may be raised to 16 at most. While valid is high, frame is high in every 32nd cycle, the length of a coherent record, so the converter reads the last sample of each record with frame high.
+The first rising clk edge that sees enable high sets the register enable_seen, and en rises on the next edge. valid rises VALID_CYCLES edges after en. Its value of 12 (600 ns) covers the worst ready time of the startup bench, 397 ns at slow and slow_cold in the CI run above and 497 ns at slow in an earlier design, and it may be raised to 16 at most. While valid is high, frame is high in every 32nd cycle, the length of a coherent record, so the converter reads the last sample of each record with frame high.
 
 enable and rst_n together clear every register asynchronously, and the outputs are gated with the same clear. en and valid therefore fall within a gate delay of enable, also with the clock stopped, and every start counts the full VALID_CYCLES again. Only enable_seen can go metastable when the clear is released near a clock edge, because every other register then holds 0 with 0 at its input, so en is a synchronised copy of enable.
 

@@ -53,7 +53,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **The new bias levels moved the output common mode by about 3 mV at every corner** (func at typ, 2.8 mV off at the first measured sample against 0.1 mV before). In a DC sweep the OTA needed cmc 3.9 mV above vbcm at typ. A replica cascode at the density of the OTA cascodes made it worse (11.8 mV) and was not kept. The cmc-steered sinks now have 4 um fingers, equal to those of their replica, which leaves cmc within 0.5 mV of vbcm at typ and the first sample 1.4 mV off.
 - **The output common mode was 10.4 mV off at slow_cold with the input common mode at vdd/2 - 0.1 V** (make crossings: func 10.42 mV, sfdr 10.32 mV at the first measured sample, against 10 mV; +1.5 mV at vdd/2 + 0.1 V). In hold, x sits at vcmi plus the output common mode less the held input common mode, so a low input lifts x by 0.1 V, the OTA tail nears the edge of saturation at 1.08 V, and the fold nodes lose current. The output common mode moves by that current over the gm of the cmc-steered sinks. A DC sweep of the OTA against its input common mode (x from 0.1 to 0.32 V, slow_cold) read 0.3 to -11.5 mV of cmc against vbcm. The cmc-steered sinks now carry about two fifths of the fold current (17 fingers of 4.12 um, from 10 of 4 um) and the fold sinks ten fingers (from 14), which halves that slope and centres it between slow_cold and fast: 1.3 to -5.2 mV over the same sweep. func at slow_cold with vdd/2 - 0.1 V now reads 1.1 mV (3.9 mV once the shift is ramped in after the operating point, as the next note under Benches describes); noise at slow and 70 C moved from 170.9 to 171.4 uVrms. A row of the project's own (common_mode_input_low) keeps that case.
 
-- **The held-sample error over mismatch left little yield** (func at typ: gain error -0.81%, offset sigma 2.5 mV, so about 6% of parts missed 1 %FS). The gain error is 1/(Aβ) with an OTA gain of 160 (44 dB) at typ, where the plan had 66 dB; the NMOS cascodes have a gm/gds of about 20 and the fold nodes see about 1.9 kohm. About 70% of the offset variance came from the input pair, through its threshold and its gate length (2 nm on one device moved the offset by 0.86 mV at 64 um), 20% from the cmc-steered sinks and 8% from the fold sinks. The pair is now 96 um wide, which lowers β from 0.83 to 0.76 and raises the noise at typ and 70 C from 174 to 180 uVrms (96/0.2 um read 188 uVrms and was not kept). A 1.8 by 1.8 um capacitor from each x node to the opposite output (0.84% of Cs) adds that much positive feedback in hold, so the gain is Cs/(Cs - Cpf) over the finite loop gain, and the gain error lies between -0.19% and +0.12% over the corners. Over 20 mismatch samples at typ the offset sigma is 1.39 mV and the held-sample error 0.148 %FS on average, 0.423 %FS at three sigma.
+- **The held-sample error over mismatch left little yield** (func at typ: gain error -0.81%, offset sigma 2.5 mV, so about 6% of parts missed 1 %FS). The gain error is 1/(Aβ) with an OTA gain of 160 (44 dB) at typ, where the plan had 66 dB; the NMOS cascodes have a gm/gds of about 20 and the fold nodes see about 1.9 kohm. About 70% of the offset variance came from the input pair, through its threshold and its gate length (2 nm on one device moved the offset by 0.86 mV at 64 um), 20% from the cmc-steered sinks and 8% from the fold sinks. The pair is now 96 um wide, which lowers β from 0.83 to 0.76 and raises the noise at typ and 70 C from 174 to 180 uVrms (96/0.2 um read 188 uVrms and was not kept). A 1.8 by 1.8 um capacitor from each x node to the opposite output (0.84% of Cs) adds that much positive feedback in hold, so the gain is Cs/(Cs - Cpf) over the finite loop gain, and the gain error lies between -0.19% and +0.12% over the corners. Over 20 mismatch samples at typ the offset sigma was 1.39 mV and the held-sample error 0.423 %FS at three sigma before the S2 reset device was split and the phi1e load grew; in the clean-clone CI run that followed, the same 20 seeds gave an offset sigma of 2.28 mV and 0.607 %FS at three sigma (mean 0.263, worst 0.525 %FS). Which of those two changes raised the offset was not run down.
 - **The gain-compensation capacitor switched from node a through a transmission gate** put the gate's nonlinear resistance into the sampling path: the sampled HD3 at slow fell to -69 dBc and the SFDR to 73.9 dBc. Tied from x to the opposite output it needs no switch, and the sampled HD3 at slow is -97 dBc.
 
 ## Layout
@@ -119,3 +119,4 @@ Figures in this section come from the model benches at the corner named, on the 
 - **The model missed the transistors away from 141.875 MHz** (at slow_cold the transistors read 83.5 dBc at 61.875 MHz where the model gave about 92.5). With one tone, the slope-squared term cannot be told from the level terms, so fitting the three tones together with such a term was tried first; at slow_cold it missed the transistors by 7.3 dB at 141.875 MHz. Each side's four sampling terms are now fitted separately at 61.875, 101.875 and 141.875 MHz, and the model measures the input frequency from the input's rising zero crossings and interpolates the terms linearly between the tones. The terms are fitted against the model's own track response from the fitted delay, because at slow_cold S1 is on for less than one period of 61.875 MHz before the sampling edge. A comparison at one tone fits that tone alone, which gives the model the same terms there at a third of the cost.
 - **The sampling deck found no operating point at slow_cold** when its tone and common mode came from one behavioural source, because ngspice does not ramp a behavioural source in its transient fallback. The common mode now comes from a plain source. Started with the clock low, the deck left the x nodes without a DC path (singular matrix), so it starts with the clock high.
 - **24 samples a tone in the sampling deck in place of 12** moved the model's SFDR by 0.0, 0.7 and 3.4 dB at typ, slow_cold and fast (model bench), where every spur at fast lies below -95 dBc. The deck takes 24.
+- **The planted fault cb_bottom_to_vss_model was no longer caught** (clean-clone CI run of 177d7d6, SIGNOFF FAIL in faults). With the Cb bottom plate on vss, the track deck's delay fit gave a time constant of 1016.5 ps, and the fit refused anything over 1 ns as no track pole, so model_typ stopped with an error instead of a low SFDR, and a crash is no catch. A weak switch is still a pole to fit: the fit now refuses only a time constant over 5 ns, a fifth of the track phase, and tests cover a 2 ns pole and an 8 ns one.
