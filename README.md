@@ -44,7 +44,7 @@ The coarse-fine phase detector that follows the two channels is not built yet, a
 
 ## Results
 
-All figures below come from the `.ci/run` of revision REVISION on a clean clone (2026-12-21), which ran `signoff run` on both configurations. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, together with the crossings, with its plots.
+All figures below come from the `.ci/run` of revision 177d7d6 on a clean clone (2026-12-21), which ran `signoff run` on both configurations. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, together with the crossings, with its plots.
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The 0.3 ps of channel skew that the phase measurement aims at is not reached yet
 |---|---|---|---|---|---|
 | core track bandwidth (at least 500 MHz) | core_bw | 1494 | 1068 | 1112 | 1879 |
 
-`signoff run signoff/snotrack.toml` ended with VERDICT: all 47 of its spec items passed. All four planted faults were caught: S4 on phi2 and the Cb bottom plate on vss by function_typ, the same Cb fault by the model's own row model_sfdr_typ, and the sequencer's valid counter one bit short by logic_bench. `signoff/pending` lists the parts of the phase detector that are not built yet and the two aims above.
+In that run all 47 spec items of `signoff run signoff/snotrack.toml` passed, but the run ended SIGNOFF FAIL, because the planted fault cb_bottom_to_vss_model stopped the model bench instead of lowering its SFDR; the delay fit was mended after it (doc/design_notes.md). All four planted faults are meant to be caught: S4 on phi2 and the Cb bottom plate on vss by function_typ, the same Cb fault by the model's own row model_sfdr_typ, and the sequencer's valid counter one bit short by logic_bench. `signoff/pending` lists the parts of the phase detector that are not built yet and the two aims above.
 
 The real-number model `model/snotrack_th.sv` ([doc/model.md](doc/model.md)) is characterised at each corner by three short decks on the same netlist: the track path, the charge frozen at the sampling instant, and the hold stage. The charge frozen at the sampling instant is fitted at the tone of each comparison in CI, and at 61.875, 101.875 and 141.875 MHz for the spectra, between which the model interpolates. Its 4096-point spectra from 50 to 150 MHz are in [doc/spectra.md](doc/spectra.md), from `make spectra`.
 
@@ -102,9 +102,26 @@ The crossings that CI does not run (fast and hot at 1.08 V, passives against tra
 
 ### Sign-off cost
 
-The CI run took WALL minutes on 8 cores and USER minutes of user CPU time (`time bash .ci/run`), within the 200 minutes that keep a 2-core machine inside CI's 120 minutes. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints the simulation time of a run by bench, timing each run from the creation of its log, so that a run waiting for a free core is not counted.
+The CI run of 177d7d6 took 28.5 minutes on 8 cores and 190.6 minutes of user CPU time (`time bash .ci/run`), within the 200 minutes that keep a 2-core machine inside CI's 120 minutes. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints the simulation time of a run by bench, timing each run from the creation of its log, so that a run waiting for a free core is not counted.
 
-COST_TABLE
+| Bench | Runs | CPU-minutes | Per run |
+|---|---|---|---|
+| sfdr | 11 | 49.8 | 4.53 |
+| model | 5 | 40.5 | 8.11 |
+| func, with the mismatch samples | 25 | 29.3 | 1.17 |
+| aperture, on snotrack_dual | 10 | 13.8 | 1.38 |
+| vstress | 2 | 9.3 | 4.65 |
+| startup | 4 | 5.9 | 1.47 |
+| track_bw | 4 | 5.6 | 1.40 |
+| dual_sfdr | 1 | 5.3 | 5.25 |
+| crosstalk | 1 | 5.2 | 5.17 |
+| core_bw (sampler) | 4 | 4.3 | 1.08 |
+| loop, settle, feedthrough, noise, power, powerdown | 16 | 12.6 | |
+| model_typ | 1 | 3.1 | 3.08 |
+| seq_flow, seq_bench, seq_reset | 3 | 3.5 | |
+| dual_func | 1 | 1.3 | 1.34 |
+| planted faults (func twice, model_typ, seq_bench) | 4 | 3.1 | |
+| all simulations | | 192.7 | |
 
 The model benches fit the charge frozen at the sampling instant at the tone of their comparison alone, which gives the model the same terms there as the three-tone fit of the spectra. The model bench runs the transistor SFDR deck at each corner itself, beside the sfdr bench, because benches share no results.
 
