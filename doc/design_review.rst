@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work, and the plan was fixed where a case failed. A
 second reading of the plan added cases 13 to 15, a reading of the first cut added cases 16
 to 22, case 23 came with the drawn core, and cases 24 to 26 with the sequencer and the
-model. A reading of the signed-off design added cases 27 to 31 and 40 to 41, and the review
-of the second channel's plan cases 35 and 39. Each row below names the test or run that
+model. A reading of the signed-off design added cases 27 to 31, its clean-clone sign-off
+runs cases 40 and 41, and the review of the second channel's plan cases 35 and 39. Each row below names the test or run that
 covers the case in this repository, or says that it is still open and where it will be
 covered. Benches are in ``benches/`` and rows in ``signoff/snotrack.toml`` and its locked
 limits.
