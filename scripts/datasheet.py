@@ -180,7 +180,8 @@ def datasheet(run, sampler, crossings, label, crossings_label, root):
     add("input-referred noise, 70 C", ["noise"], 1, "uVrms", "noise", "at most 200")
     add("supply power at 20 MS/s, typ", ["power"], 2, "mW", "power", "at most 3.5")
     add("held-sample error, eight levels", ["function"], 2, "%FS", "func", "at most 1")
-    add("held-sample error over mismatch samples, typ", ["function_mismatch"], 2, "%FS", "func", "at most 1 at 3 sigma", mismatch=True, crossing=False)
+    add("held-sample error over the mismatch samples, typ, mean plus 3 sigma", ["function_mismatch"], 2, "%FS", "func", "at most 1",
+        mismatch=True, crossing=False)
     add("differential phase margin", ["stability_dm"], 1, "deg", "loop", "at least 60")
     add("common-mode phase margin", ["stability_cm"], 1, "deg", "loop", "at least 45")
     add("start-up, worse of power-up and enable", ["startup"], 0, "ns", "startup", "at most 1000")
