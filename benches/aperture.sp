@@ -51,7 +51,7 @@ echo "step limit $&limit s, warm-up $&warmup cycles, stop $&stop s"
 tran $&limit $&stop 0 $&limit
 let difference = v(outp_a) - v(outn_a) - v(outp_b) + v(outn_b)
 
-* common mode of the worse channel at the first measured sample
+* read the common mode of the worse channel at the first measured sample
 meas tran out_ap find v(outp_a) at=$&first
 meas tran out_an find v(outn_a) at=$&first
 meas tran out_bp find v(outp_b) at=$&first
@@ -66,7 +66,7 @@ end
 echo "channel a $&cm_error_a mV, channel b $&cm_error_b mV"
 echo "cm_error_mv = $&cm_error"
 
-* channel difference on rising and on falling slopes; offsets cancel in the difference
+* average the channel difference on rising and on falling slopes; offsets cancel in it
 let rising = 0
 let falling = 0
 let index = 0

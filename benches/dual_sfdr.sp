@@ -42,7 +42,7 @@ save v(clk) v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(xdut.vocm)
 * run four warm-up cycles and 32 samples
 tran $&limit 1800n 0 $&limit
 
-* common mode of the worse channel at the first sample, four warm-up cycles in
+* read the common mode of the worse channel at the first sample, four warm-up cycles in
 let first = 25.05e-9 + 4*50e-9 + 22e-9
 meas tran vocm_first find v(xdut.vocm) at=$&first
 meas tran out_ap find v(outp_a) at=$&first

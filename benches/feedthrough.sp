@@ -23,7 +23,7 @@ save v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.vocm)
 * 67% of the time.
 tran $&limit 330n 0 $&limit
 
-* ten tone periods, starting 25 ns into the hold
+* take ten tone periods, starting 25 ns into the hold
 let start = 225.05e-9 + 25e-9
 let stop = start + 10/140e6
 let omega = 2*pi*140e6
@@ -34,7 +34,7 @@ meas tran vocm_held find v(xdut.xcore.vocm) at=$&start
 let cm_error = 1000*abs((out_p + out_n)/2 - vocm_held)
 echo "cm_error_mv = $&cm_error"
 
-* amplitude of the 140 MHz component by correlation
+* find the amplitude of the 140 MHz component by correlation
 let output = v(outp) - v(outn)
 let input = v(inp) - v(inn)
 let output_sin = output*sin(omega*time)

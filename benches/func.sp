@@ -23,7 +23,7 @@ save v(outp) v(outn) v(level) v(xdut.xcore.vocm)
 tran 100p 620n 0 100p
 let differential = v(outp) - v(outn)
 
-* common mode at the first measured sample
+* read the common mode at the first measured sample
 let first = 25.05e-9 + 4*50e-9 + 22e-9
 meas tran out_p find v(outp) at=$&first
 meas tran out_n find v(outn) at=$&first
@@ -31,7 +31,7 @@ meas tran vocm_first find v(xdut.xcore.vocm) at=$&first
 let cm_error = 1000*abs((out_p + out_n)/2 - vocm_first)
 echo "cm_error_mv = $&cm_error"
 
-* worst held-sample error against the level sampled, and sums for a straight-line fit
+* find the worst held-sample error against the level sampled, and sum for a straight-line fit
 let worst = 0
 let sum_x = 0
 let sum_y = 0

@@ -70,7 +70,7 @@ save v(outp) v(outn) v(xdut.cmc) v(xdut.xp) v(xdut.xn) v(xdut.vocm)
 + v(gate_p) v(gate_n)
 tran 100p 400n 0 100p
 
-* settled hold levels
+* read the settled hold levels
 meas tran settled_xp find v(xdut.xp) at=399n
 meas tran settled_xn find v(xdut.xn) at=399n
 meas tran settled_cm find v(outp) at=399n
@@ -108,7 +108,7 @@ op
 let op_cm = 1000*abs((v(outp) + v(outn))/2 - v(xdut.vocm))
 echo "op_cm_mv = $&op_cm"
 
-* x nodes and S1 gates of the operating point against the settled transient
+* compare the x nodes and S1 gates of the operating point with the settled transient
 let op_x = 1000*abs(v(xdut.xp) - level_xp)
 let op_xn = 1000*abs(v(xdut.xn) - level_xn)
 if op_xn > op_x
@@ -122,7 +122,7 @@ end
 echo "op_x_mv = $&op_x"
 echo "op_gate_mv = $&op_gate"
 
-* Tian's return ratio of one side, driven antisymmetrically (case 1, differential) or alike
+* Measure Tian's return ratio of one side, driven antisymmetrically (case 1, differential) or alike
 * (case 2, common mode with 2 pF per side; case 3, common mode with 1 pF across the outputs)
 foreach case 1 2 3
   if $case = 1

@@ -80,7 +80,7 @@ foreach analysed 0 1
 * (175.638 uVrms) and S1 gate-source voltages within 0.01 mV, in 84% of the time.
   tran $&limit 400n 0 $&limit
 
-* settled levels of the floating nodes
+* read the settled levels of the floating nodes
   meas tran settled_xp find v(xdut.xcore.xp) at=399n
   meas tran settled_xn find v(xdut.xcore.xn) at=399n
   meas tran settled_gate_p find v(gate_p) at=399n
@@ -96,7 +96,7 @@ foreach analysed 0 1
   alterparam ref_gate_n=$&settled_gate_n
   reset
 
-* operating point against the settled transient
+* compare the operating point with the settled transient
   op
   let op_cm = 1000*abs((v(outp) + v(outn))/2 - v(xdut.xcore.vocm))
   let op_vgs_p = 1000*abs(v(gate_p) - v(inp) - settled_vgs_p)
@@ -115,7 +115,7 @@ foreach analysed 0 1
   end
 
   if $analysed = 0
-* hold: feedback factor from the test current, then the output noise
+* analyse the hold state: feedback factor from the test current, then the output noise
     ac lin 1 10meg 10meg
     let beta_measured = abs((v(xdut.xcore.xp) - v(xdut.xcore.xn))/(v(xdut.xcore.ap) - v(xdut.xcore.an)))
     echo "beta = $&beta_measured"
@@ -124,7 +124,7 @@ foreach analysed 0 1
     noise v(outp,outn) vnoise_input dec 20 100k 100g
     let hold = onoise_total*1e6
   else
-* track: charge that the x nodes will freeze
+* analyse the track state: the charge that the x nodes will freeze
     noise v(sampled) vnoise_input dec 20 100k 100g
     let sampled = onoise_total*1e6
   end

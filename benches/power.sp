@@ -18,7 +18,7 @@ save v(outp) v(outn) v(vdd) v(xdut.xcore.vocm) i(vsupply)
 * of the time.
 tran $&limit 700n 0 $&limit
 
-* common mode after the warm-up
+* read the common mode after the warm-up
 let start = 200e-9
 meas tran out_p find v(outp) at=$&start
 meas tran out_n find v(outn) at=$&start
@@ -26,7 +26,7 @@ meas tran vocm_start find v(xdut.xcore.vocm) at=$&start
 let cm_error = 1000*abs((out_p + out_n)/2 - vocm_start)
 echo "cm_error_mv = $&cm_error"
 
-* mean supply current over ten clock periods, the bench current included
+* average the supply current over ten clock periods, the bench current included
 meas tran supply avg i(vsupply) from=200n to=700n
 meas tran supply_v avg v(vdd) from=200n to=700n
 let power = -supply*supply_v*1000

@@ -18,7 +18,7 @@ save v(ibias) v(vdd) i(vsupply)
 * ibias node (5.64 mV) at fast, in 70% of the time.
 tran $&limit 300n 0 $&limit
 
-* bench current shunted, mirrors off
+* read the shunted bench current with the mirrors off
 meas tran ibias_node max v(ibias) from=100n to=300n
 meas tran supply avg i(vsupply) from=100n to=300n
 let current = -supply*1e6

@@ -30,14 +30,14 @@ let edge = 275.05e-9
 let final_time = edge + 300e-9
 let converter = edge + 22e-9
 
-* common mode when the converter samples
+* read the common mode when the converter samples
 meas tran out_p find v(outp) at=$&converter
 meas tran out_n find v(outn) at=$&converter
 meas tran vocm_held find v(xdut.xcore.vocm) at=$&converter
 let cm_error = 1000*abs((out_p + out_n)/2 - vocm_held)
 echo "cm_error_mv = $&cm_error"
 
-* last entry into the 0.8 mV band around the final value
+* find the last entry into the 0.8 mV band around the final value
 meas tran final find differential at=$&final_time
 let error = abs(v(outp) - v(outn) - final)
 meas tran entered when error=0.8m cross=last from=$&edge to=$&final_time

@@ -27,7 +27,7 @@ save v(clk) v(outp) v(outn) v(xdut.xcore.vocm) v(xdut.xcore.phi1e)
 + v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.ap) v(xdut.xcore.an)
 tran $&limit 1800n 0 $&limit
 
-* common mode at the first sample, four warm-up cycles in
+* read the common mode at the first sample, four warm-up cycles in
 let first = 25.05e-9 + 4*50e-9 + 22e-9
 meas tran out_cm find v(outp) at=$&first
 meas tran out_cmn find v(outn) at=$&first
@@ -35,13 +35,13 @@ meas tran vocm_first find v(xdut.xcore.vocm) at=$&first
 let cm_error = 1000*abs((out_cm + out_cmn)/2 - vocm_first)
 echo "cm_error_mv = $&cm_error"
 
-* held samples for the spectrum
+* write the held output for the spectrum
 let differential = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr_wave.txt v(clk) differential
 
-* charge frozen on x, referred to the input as v(a) - v(x)/beta, read after phi1e falls
+* write the charge frozen on x, referred to the input as v(a) - v(x)/beta, read after phi1e falls
 let sampled = v(xdut.xcore.ap) - v(xdut.xcore.an) - (v(xdut.xcore.xp) - v(xdut.xcore.xn))/feedback
 wrdata sampled_wave.txt v(xdut.xcore.phi1e) sampled
 .endc
