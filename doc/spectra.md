@@ -6,80 +6,80 @@ Every figure here comes from the real-number model `model/snotrack_th.sv`, chara
 
 ## typ (tt, 1.2 V, 27 C)
 
-Characterised: switch resistance 131.6 ohm at mid level on 603 fF, aperture delay 71 ps, loop gain 136, noise 135 uVrms sampled and 93 uVrms from the hold stage.
+Characterised: switch resistance 131.6 ohm at mid level on 603 fF, aperture delay 72 ps, loop gain 135, noise 135 uVrms sampled and 94 uVrms from the hold stage.
 
 | Tone (MHz) | SFDR (dBc) | HD2 (dBc) | HD3 (dBc) |
 |---|---|---|---|
-| 50.0049 | 90.9 | -106.5 | -90.9 |
-| 60.0049 | 90.5 | -105.7 | -90.5 |
-| 70.0049 | 89.7 | -103.5 | -89.7 |
-| 80.0049 | 88.8 | -101.5 | -88.8 |
-| 90.0049 | 88.0 | -99.7 | -88.0 |
-| 100.0049 | 87.3 | -98.1 | -87.3 |
-| 110.0049 | 86.9 | -97.3 | -86.9 |
-| 120.0049 | 86.6 | -96.3 | -86.6 |
-| 130.0049 | 86.4 | -94.9 | -86.4 |
-| 140.0049 | 86.1 | -93.5 | -86.1 |
-| 150.0049 | 85.8 | -92.8 | -85.8 |
+| 50.0049 | 90.8 | -105.4 | -90.8 |
+| 60.0049 | 90.4 | -105.4 | -90.4 |
+| 70.0049 | 89.6 | -103.9 | -89.6 |
+| 80.0049 | 88.7 | -101.9 | -88.7 |
+| 90.0049 | 87.9 | -100.0 | -87.9 |
+| 100.0049 | 87.2 | -98.1 | -87.2 |
+| 110.0049 | 87.0 | -97.1 | -87.0 |
+| 120.0049 | 86.9 | -96.1 | -86.9 |
+| 130.0049 | 86.7 | -95.1 | -86.7 |
+| 140.0049 | 86.3 | -94.1 | -86.3 |
+| 150.0049 | 86.0 | -93.4 | -86.0 |
 
 ![Model SFDR against input frequency at typ](spectra_typ.png)
 
 ## slow (ss, 1.08 V, 70 C, wcs passives)
 
-Characterised: switch resistance 180.6 ohm at mid level on 663 fF, aperture delay 95 ps, loop gain 112, noise 135 uVrms sampled and 103 uVrms from the hold stage.
+Characterised: switch resistance 180.7 ohm at mid level on 663 fF, aperture delay 98 ps, loop gain 111, noise 136 uVrms sampled and 103 uVrms from the hold stage.
 
 | Tone (MHz) | SFDR (dBc) | HD2 (dBc) | HD3 (dBc) |
 |---|---|---|---|
-| 50.0049 | 78.3 | -97.3 | -78.3 |
-| 60.0049 | 78.2 | -95.8 | -78.2 |
-| 70.0049 | 78.7 | -95.9 | -78.7 |
-| 80.0049 | 79.4 | -95.6 | -79.4 |
-| 90.0049 | 80.1 | -94.9 | -80.1 |
-| 100.0049 | 80.9 | -93.9 | -80.9 |
-| 110.0049 | 80.9 | -96.6 | -80.9 |
-| 120.0049 | 80.6 | -102.5 | -80.6 |
-| 130.0049 | 80.4 | -106.7 | -80.4 |
-| 140.0049 | 80.2 | -98.3 | -80.2 |
-| 150.0049 | 80.1 | -96.2 | -80.1 |
+| 50.0049 | 78.2 | -98.2 | -78.2 |
+| 60.0049 | 78.1 | -96.7 | -78.1 |
+| 70.0049 | 78.7 | -96.7 | -78.7 |
+| 80.0049 | 79.4 | -96.5 | -79.4 |
+| 90.0049 | 80.2 | -96.0 | -80.2 |
+| 100.0049 | 81.1 | -95.3 | -81.1 |
+| 110.0049 | 81.0 | -98.1 | -81.0 |
+| 120.0049 | 80.7 | -104.4 | -80.7 |
+| 130.0049 | 80.3 | -108.3 | -80.3 |
+| 140.0049 | 79.9 | -99.2 | -79.9 |
+| 150.0049 | 79.8 | -97.0 | -79.8 |
 
 ![Model SFDR against input frequency at slow](spectra_slow.png)
 
 ## slow_cold (ss, 1.08 V, 0 C, wcs passives)
 
-Characterised: switch resistance 170.7 ohm at mid level on 663 fF, aperture delay 95 ps, loop gain 137, noise 120 uVrms sampled and 105 uVrms from the hold stage.
+Characterised: switch resistance 170.6 ohm at mid level on 663 fF, aperture delay 97 ps, loop gain 136, noise 121 uVrms sampled and 105 uVrms from the hold stage.
 
 | Tone (MHz) | SFDR (dBc) | HD2 (dBc) | HD3 (dBc) |
 |---|---|---|---|
-| 50.0049 | 85.3 | -96.4 | -85.3 |
-| 60.0049 | 84.9 | -94.9 | -84.9 |
-| 70.0049 | 85.2 | -95.6 | -85.2 |
-| 80.0049 | 85.8 | -98.0 | -85.8 |
-| 90.0049 | 86.4 | -103.1 | -86.4 |
-| 100.0049 | 87.0 | -114.1 | -87.0 |
-| 110.0049 | 87.0 | -107.9 | -87.0 |
-| 120.0049 | 86.5 | -97.5 | -86.5 |
-| 130.0049 | 85.5 | -92.6 | -85.5 |
-| 140.0049 | 84.2 | -89.2 | -84.2 |
-| 150.0049 | 83.7 | -88.2 | -83.7 |
+| 50.0049 | 85.6 | -97.7 | -85.6 |
+| 60.0049 | 85.2 | -96.2 | -85.2 |
+| 70.0049 | 85.5 | -96.9 | -85.5 |
+| 80.0049 | 86.1 | -98.9 | -86.1 |
+| 90.0049 | 86.7 | -102.8 | -86.7 |
+| 100.0049 | 87.1 | -108.5 | -87.1 |
+| 110.0049 | 87.0 | -108.3 | -87.0 |
+| 120.0049 | 86.3 | -98.0 | -86.3 |
+| 130.0049 | 85.1 | -93.0 | -85.1 |
+| 140.0049 | 83.6 | -89.7 | -83.6 |
+| 150.0049 | 83.0 | -88.8 | -83.0 |
 
 ![Model SFDR against input frequency at slow_cold](spectra_slow_cold.png)
 
 ## fast (ff, 1.32 V, 0 C, bcs passives)
 
-Characterised: switch resistance 110.8 ohm at mid level on 543 fF, aperture delay 54 ps, loop gain 158, noise 137 uVrms sampled and 92 uVrms from the hold stage.
+Characterised: switch resistance 110.8 ohm at mid level on 543 fF, aperture delay 55 ps, loop gain 157, noise 138 uVrms sampled and 92 uVrms from the hold stage.
 
 | Tone (MHz) | SFDR (dBc) | HD2 (dBc) | HD3 (dBc) |
 |---|---|---|---|
-| 50.0049 | 99.9 | -114.6 | -99.9 |
-| 60.0049 | 99.3 | -113.3 | -99.3 |
-| 70.0049 | 97.4 | -111.0 | -97.4 |
-| 80.0049 | 95.5 | -108.9 | -95.5 |
-| 90.0049 | 93.8 | -107.2 | -93.8 |
-| 100.0049 | 92.2 | -105.6 | -92.2 |
-| 110.0049 | 91.6 | -106.2 | -91.6 |
-| 120.0049 | 91.3 | -107.0 | -91.3 |
-| 130.0049 | 91.0 | -107.0 | -91.0 |
-| 140.0049 | 90.7 | -105.6 | -90.7 |
-| 150.0049 | 90.4 | -104.8 | -90.4 |
+| 50.0049 | 98.7 | -113.3 | -98.7 |
+| 60.0049 | 98.4 | -112.8 | -98.4 |
+| 70.0049 | 97.1 | -112.3 | -97.1 |
+| 80.0049 | 95.4 | -111.6 | -95.4 |
+| 90.0049 | 93.7 | -110.9 | -93.7 |
+| 100.0049 | 92.0 | -110.0 | -92.0 |
+| 110.0049 | 91.0 | -108.6 | -91.0 |
+| 120.0049 | 90.1 | -107.0 | -90.1 |
+| 130.0049 | 89.4 | -105.4 | -89.4 |
+| 140.0049 | 88.7 | -103.8 | -88.7 |
+| 150.0049 | 88.3 | -103.1 | -88.3 |
 
 ![Model SFDR against input frequency at fast](spectra_fast.png)
