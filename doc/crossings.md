@@ -30,60 +30,67 @@ Each block's shortest bench, and sfdr, ran once at corners that the specificatio
 
 | Row | Limit | fast_hot_low | slow_bcs | fast_wcs | signoff's verdict on the worst |
 |---|---|---|---|---|---|
-| function_typ | at most 1 | 0.548713 %FS | 0.531663 %FS | 0.32895 %FS | met on the schematic |
-| function | at most 1 | 0.548713 %FS | 0.531663 %FS | 0.32895 %FS | met on the schematic |
-| sfdr | at least 58 | 74.117 dBc | 79.034 dBc | 88.823 dBc | met on the schematic |
-| bandwidth | at least 500 | 1439.66 MHz | 1257.79 MHz | 1571.96 MHz | met on the schematic |
-| settling | at most 22 | 10.6161 ns | 11.5363 ns | 10.3397 ns | met on the schematic |
-| feedthrough | at most -55 | -91.4119 dB | -98.3125 dB | -94.0056 dB | met on the schematic |
-| stability_dm | at least 60 | 84.9489 deg | 83.664 deg | 85.6945 deg | met on the schematic |
-| stability_cm | at least 45 | 87.0911 deg | 87.1437 deg | 85.9591 deg | met on the schematic |
+| function_typ | at most 1 | 0.173187 %FS | 0.14435 %FS | 0.07795 %FS | met on the schematic |
+| function | at most 1 | 0.173187 %FS | 0.14435 %FS | 0.07795 %FS | met on the schematic |
+| sfdr | at least 58 | 73.358 dBc | 81.407 dBc | 87.551 dBc | met on the schematic |
+| bandwidth | at least 500 | 1449.25 MHz | 1260.74 MHz | 1583.73 MHz | met on the schematic |
+| settling | at most 22 | 10.4962 ns | 11.2636 ns | 10.0856 ns | met on the schematic |
+| feedthrough | at most -55 | -91.5979 dB | -99.1617 dB | -94.3253 dB | met on the schematic |
+| stability_dm | at least 60 | 84.6314 deg | 82.9232 deg | 85.2756 deg | met on the schematic |
+| stability_cm | at least 45 | 86.5065 deg | 86.5945 deg | 85.4496 deg | met on the schematic |
 | startup | at most 1000 | 347.05 ns | 347.05 ns | 397.05 ns | met on the schematic |
-| sfdr_stretch | at least 64 | 74.117 dBc | 79.034 dBc | 88.823 dBc | met on the schematic |
-| common_mode_func | at most 10 | 3.71275 mV | 1.08795 mV | 0.71735 mV | met on the schematic |
-| common_mode_sfdr | at most 10 | 3.97125 mV | 1.24615 mV | 0.5857 mV | met on the schematic |
-| common_mode_settle | at most 10 | 2.81185 mV | 2.87215 mV | 0.3887 mV | met on the schematic |
-| common_mode_feedthrough | at most 10 | 4.051 mV | 1.2371 mV | 0.5691 mV | met on the schematic |
-| loop_operating_point_cm | at most 5 | 0.0448171 mV | 0.119619 mV | 0.275898 mV | met on the schematic |
-| loop_operating_point_x | at most 5 | 0.123782 mV | 0.015448 mV | 0.0854946 mV | met on the schematic |
-| loop_operating_point_gate | at most 50 | 6.46739e-08 mV | 6.57937e-08 mV | 9.58663e-07 mV | met on the schematic |
+| sfdr_stretch | at least 64 | 73.358 dBc | 81.407 dBc | 87.551 dBc | met on the schematic |
+| common_mode_func | at most 10 | 4.2134 mV | 1.10465 mV | 0.0227 mV | met on the schematic |
+| common_mode_sfdr | at most 10 | 4.5231 mV | 1.2698 mV | 0.1833 mV | met on the schematic |
+| common_mode_settle | at most 10 | 3.37685 mV | 2.9648 mV | 0.39045 mV | met on the schematic |
+| common_mode_feedthrough | at most 10 | 4.57265 mV | 2.7067 mV | 0.1754 mV | met on the schematic |
+| loop_operating_point_cm | at most 5 | 0.0941005 mV | 0.0520688 mV | 0.307704 mV | met on the schematic |
+| loop_operating_point_x | at most 5 | 0.158928 mV | 0.0192151 mV | 0.108068 mV | met on the schematic |
+| loop_operating_point_gate | at most 50 | 9.63634e-08 mV | 9.71573e-09 mV | 3.4004e-06 mV | met on the schematic |
+| turn_on | at most 14 | 3.8498 ns | 7.1661 ns | 3.3963 ns | met on the schematic |
 
 Rows that set conditions of their own ran at each corner with those conditions:
 
 | Row | Limit | Corner and conditions | Value | signoff's verdict on the worst |
 |---|---|---|---|---|
-| common_mode_input_low | at most 10 | fast_hot_low input_cm_shift=-0.1 | 6.51525 mV | met on the schematic |
-| common_mode_input_low | at most 10 | slow_bcs input_cm_shift=-0.1 | 5.80565 mV | met on the schematic |
-| common_mode_input_low | at most 10 | fast_wcs input_cm_shift=-0.1 | 1.27825 mV | met on the schematic |
-| sfdr_input_high | at least 58 | fast_hot_low input_cm_shift=0.1 | 71.378 dBc | met on the schematic |
-| sfdr_input_high | at least 58 | slow_bcs input_cm_shift=0.1 | 78.265 dBc | met on the schematic |
-| sfdr_input_high | at least 58 | fast_wcs input_cm_shift=0.1 | 85.573 dBc | met on the schematic |
+| common_mode_input_low | at most 10 | fast_hot_low input_cm_shift=-0.1 | 6.6354 mV | met on the schematic |
+| common_mode_input_low | at most 10 | slow_bcs input_cm_shift=-0.1 | 4.80685 mV | met on the schematic |
+| common_mode_input_low | at most 10 | fast_wcs input_cm_shift=-0.1 | 1.8368 mV | met on the schematic |
+| sfdr_input_high | at least 58 | fast_hot_low input_cm_shift=0.1 | 71.716 dBc | met on the schematic |
+| sfdr_input_high | at least 58 | slow_bcs input_cm_shift=0.1 | 80.311 dBc | met on the schematic |
+| sfdr_input_high | at least 58 | fast_wcs input_cm_shift=0.1 | 84.662 dBc | met on the schematic |
+| sfdr_fast_hot_low | at least 58 | fast_hot_low input_cm_shift=0.1 temp=70 vdd=1.08 | 71.716 dBc | met on the schematic |
+| sfdr_fast_hot_low | at least 58 | slow_bcs input_cm_shift=0.1 temp=70 vdd=1.08 | 80.311 dBc | met on the schematic |
+| sfdr_fast_hot_low | at least 58 | fast_wcs input_cm_shift=0.1 temp=70 vdd=1.08 | 72.113 dBc | met on the schematic |
+| sfdr_fast_hot_low_stretch | at least 64 | fast_hot_low input_cm_shift=0.1 temp=70 vdd=1.08 | 71.716 dBc | met on the schematic |
+| sfdr_fast_hot_low_stretch | at least 64 | slow_bcs input_cm_shift=0.1 temp=70 vdd=1.08 | 80.311 dBc | met on the schematic |
+| sfdr_fast_hot_low_stretch | at least 64 | fast_wcs input_cm_shift=0.1 temp=70 vdd=1.08 | 72.113 dBc | met on the schematic |
 
 Figures printed by each bench:
 
 | Bench | Corner | Figures |
 |---|---|---|
-| func | fast_hot_low | cm_error_mv 3.71275, error_pct 0.548713, gain_error_pct -1.06678, offset_mv 0.0207514 |
-| func | slow_bcs | cm_error_mv 1.08795, error_pct 0.531663, gain_error_pct -1.04125, offset_mv 0.0395518 |
-| func | fast_wcs | cm_error_mv 0.71735, error_pct 0.32895, gain_error_pct -0.651767, offset_mv -0.0129091 |
-| track_bw | fast_hot_low | bw_mhz 1439.66 |
-| track_bw | slow_bcs | bw_mhz 1257.79 |
-| track_bw | fast_wcs | bw_mhz 1571.96 |
-| settle | fast_hot_low | cm_error_mv 2.81185, settle_ns 10.6161 |
-| settle | slow_bcs | cm_error_mv 2.87215, settle_ns 11.5363 |
-| settle | fast_wcs | cm_error_mv 0.3887, settle_ns 10.3397 |
-| feedthrough | fast_hot_low | cm_error_mv 4.051, ft_db -91.4119 |
-| feedthrough | slow_bcs | cm_error_mv 1.2371, ft_db -98.3125 |
-| feedthrough | fast_wcs | cm_error_mv 0.5691, ft_db -94.0056 |
-| loop | fast_hot_low | op_cm_mv 0.0448171, op_x_mv 0.123782, op_gate_mv 6.46739E-08, pm_dm_deg 84.9489, pm_cm_deg 87.0911 |
-| loop | slow_bcs | op_cm_mv 0.119619, op_x_mv 0.015448, op_gate_mv 6.57937E-08, pm_dm_deg 83.664, pm_cm_deg 87.1437 |
-| loop | fast_wcs | op_cm_mv 0.275898, op_x_mv 0.0854946, op_gate_mv 9.58663E-07, pm_dm_deg 85.6945, pm_cm_deg 85.9591 |
+| func | fast_hot_low | cm_error_mv 4.2134, error_pct 0.173187, gain_error_pct -0.319321, offset_mv -0.0103167 |
+| func | slow_bcs | cm_error_mv 1.10465, error_pct 0.14435, gain_error_pct -0.270965, offset_mv -0.00971507 |
+| func | fast_wcs | cm_error_mv 0.0227, error_pct 0.07795, gain_error_pct 0.15396, offset_mv -0.018162 |
+| track_bw | fast_hot_low | turn_on_ns 3.8498, bw_mhz 1449.25 |
+| track_bw | slow_bcs | turn_on_ns 7.1661, bw_mhz 1260.74 |
+| track_bw | fast_wcs | turn_on_ns 3.3963, bw_mhz 1583.73 |
+| settle | fast_hot_low | cm_error_mv 3.37685, settle_ns 10.4962 |
+| settle | slow_bcs | cm_error_mv 2.9648, settle_ns 11.2636 |
+| settle | fast_wcs | cm_error_mv 0.39045, settle_ns 10.0856 |
+| feedthrough | fast_hot_low | cm_error_mv 4.57265, ft_db -91.5979 |
+| feedthrough | slow_bcs | cm_error_mv 2.7067, ft_db -99.1617 |
+| feedthrough | fast_wcs | cm_error_mv 0.1754, ft_db -94.3253 |
+| loop | fast_hot_low | op_cm_mv 0.0941005, op_x_mv 0.158928, op_gate_mv 9.63634E-08, pm_dm_deg 84.6314, pm_cm_deg 86.5065 |
+| loop | slow_bcs | op_cm_mv 0.0520688, op_x_mv 0.0192151, op_gate_mv 9.71573E-09, pm_dm_deg 82.9232, pm_cm_deg 86.5945 |
+| loop | fast_wcs | op_cm_mv 0.307704, op_x_mv 0.108068, op_gate_mv 3.4004E-06, pm_dm_deg 85.2756, pm_cm_deg 85.4496 |
 | startup | fast_hot_low | ready_ns 347.05 |
 | startup | slow_bcs | ready_ns 347.05 |
 | startup | fast_wcs | ready_ns 397.05 |
-| sfdr | fast_hot_low | cm_error_mv 3.97125, sfdr_dbc 74.117, hd2_dbc -92.605, hd3_dbc -74.117, sampled_sfdr_dbc 89.228, sampled_hd2_dbc -93.249, sampled_hd3_dbc -89.228 |
-| sfdr | slow_bcs | cm_error_mv 1.24615, sfdr_dbc 79.034, hd2_dbc -102.267, hd3_dbc -79.034, sampled_sfdr_dbc 92.423, sampled_hd2_dbc -105.155, sampled_hd3_dbc -92.423 |
-| sfdr | fast_wcs | cm_error_mv 0.5857, sfdr_dbc 88.823, hd2_dbc -101.969, hd3_dbc -88.823, sampled_sfdr_dbc 95.535, sampled_hd2_dbc -100.826, sampled_hd3_dbc -95.535 |
+| sfdr | fast_hot_low | cm_error_mv 4.5231, sfdr_dbc 73.358, hd2_dbc -92.219, hd3_dbc -73.358, sampled_sfdr_dbc 88.286, sampled_hd2_dbc -92.906, sampled_hd3_dbc -88.286 |
+| sfdr | slow_bcs | cm_error_mv 1.2698, sfdr_dbc 81.407, hd2_dbc -92.737, hd3_dbc -81.407, sampled_sfdr_dbc 83.416, sampled_hd2_dbc -93.032, sampled_hd3_dbc -83.416 |
+| sfdr | fast_wcs | cm_error_mv 0.1833, sfdr_dbc 87.551, hd2_dbc -106.904, hd3_dbc -87.551, sampled_sfdr_dbc 95.963, sampled_hd2_dbc -105.834, sampled_hd3_dbc -95.963 |
 
 ## Common mode
 
@@ -91,40 +98,49 @@ Figures printed by each bench:
 
 | Row | Limit | slow_cold_cm_high | slow_cold_cm_low | fast_cm_high | fast_cm_low | signoff's verdict on the worst |
 |---|---|---|---|---|---|---|
-| function_typ | at most 1 | 0.437 %FS | 0.418112 %FS | 0.3822 %FS | 0.362713 %FS | met on the schematic |
-| function | at most 1 | 0.437 %FS | 0.418112 %FS | 0.3822 %FS | 0.362713 %FS | met on the schematic |
-| sfdr | at least 58 | 89.811 dBc | 93.928 dBc | 86.292 dBc | 89.211 dBc | met on the schematic |
-| bandwidth | at least 500 | 886.262 MHz | 908.598 MHz | 1838.07 MHz | 1881.82 MHz | met on the schematic |
-| sfdr_stretch | at least 64 | 89.811 dBc | 93.928 dBc | 86.292 dBc | 89.211 dBc | met on the schematic |
-| common_mode_func | at most 10 | 4.4116 mV | 3.86675 mV | 0.9033 mV | 2.68145 mV | met on the schematic |
-| common_mode_sfdr | at most 10 | 4.3568 mV | 3.86795 mV | 0.7491 mV | 2.84135 mV | met on the schematic |
+| function_typ | at most 1 | 0.0027625 %FS | 0.0152625 %FS | 0.0425375 %FS | 0.0642375 %FS | met on the schematic |
+| function | at most 1 | 0.0027625 %FS | 0.0152625 %FS | 0.0425375 %FS | 0.0642375 %FS | met on the schematic |
+| sfdr | at least 58 | 84.178 dBc | 84.609 dBc | 85.531 dBc | 89.895 dBc | met on the schematic |
+| bandwidth | at least 500 | 1082.78 MHz | 1139.14 MHz | 1854.13 MHz | 1895.64 MHz | met on the schematic |
+| sfdr_stretch | at least 64 | 84.178 dBc | 84.609 dBc | 85.531 dBc | 89.895 dBc | met on the schematic |
+| common_mode_func | at most 10 | 4.2772 mV | 2.60385 mV | 0.2488 mV | 3.52635 mV | met on the schematic |
+| common_mode_sfdr | at most 10 | 4.2132 mV | 2.6358 mV | 0.4191 mV | 3.70305 mV | met on the schematic |
+| turn_on | at most 14 | 11.7823 ns | 11.8627 ns | 2.6969 ns | 2.6531 ns | met on the schematic |
 
 Rows that set conditions of their own ran at each corner with those conditions:
 
 | Row | Limit | Corner and conditions | Value | signoff's verdict on the worst |
 |---|---|---|---|---|
-| common_mode_input_low | at most 10 | slow_cold_cm_high input_cm_shift=-0.1 | 3.86675 mV | met on the schematic |
-| common_mode_input_low | at most 10 | slow_cold_cm_low input_cm_shift=-0.1 | 3.86675 mV | met on the schematic |
-| common_mode_input_low | at most 10 | fast_cm_high input_cm_shift=-0.1 | 2.68145 mV | met on the schematic |
-| common_mode_input_low | at most 10 | fast_cm_low input_cm_shift=-0.1 | 2.68145 mV | met on the schematic |
-| sfdr_input_high | at least 58 | slow_cold_cm_high input_cm_shift=0.1 | 89.811 dBc | met on the schematic |
-| sfdr_input_high | at least 58 | slow_cold_cm_low input_cm_shift=0.1 | 89.811 dBc | met on the schematic |
-| sfdr_input_high | at least 58 | fast_cm_high input_cm_shift=0.1 | 86.292 dBc | met on the schematic |
-| sfdr_input_high | at least 58 | fast_cm_low input_cm_shift=0.1 | 86.292 dBc | met on the schematic |
+| common_mode_input_low | at most 10 | slow_cold_cm_high input_cm_shift=-0.1 | 2.60385 mV | met on the schematic |
+| common_mode_input_low | at most 10 | slow_cold_cm_low input_cm_shift=-0.1 | 2.60385 mV | met on the schematic |
+| common_mode_input_low | at most 10 | fast_cm_high input_cm_shift=-0.1 | 3.52635 mV | met on the schematic |
+| common_mode_input_low | at most 10 | fast_cm_low input_cm_shift=-0.1 | 3.52635 mV | met on the schematic |
+| sfdr_input_high | at least 58 | slow_cold_cm_high input_cm_shift=0.1 | 84.178 dBc | met on the schematic |
+| sfdr_input_high | at least 58 | slow_cold_cm_low input_cm_shift=0.1 | 84.178 dBc | met on the schematic |
+| sfdr_input_high | at least 58 | fast_cm_high input_cm_shift=0.1 | 85.531 dBc | met on the schematic |
+| sfdr_input_high | at least 58 | fast_cm_low input_cm_shift=0.1 | 85.531 dBc | met on the schematic |
+| sfdr_fast_hot_low | at least 58 | slow_cold_cm_high input_cm_shift=0.1 temp=70 vdd=1.08 | 77.494 dBc | met on the schematic |
+| sfdr_fast_hot_low | at least 58 | slow_cold_cm_low input_cm_shift=0.1 temp=70 vdd=1.08 | 77.494 dBc | met on the schematic |
+| sfdr_fast_hot_low | at least 58 | fast_cm_high input_cm_shift=0.1 temp=70 vdd=1.08 | 71.716 dBc | met on the schematic |
+| sfdr_fast_hot_low | at least 58 | fast_cm_low input_cm_shift=0.1 temp=70 vdd=1.08 | 71.716 dBc | met on the schematic |
+| sfdr_fast_hot_low_stretch | at least 64 | slow_cold_cm_high input_cm_shift=0.1 temp=70 vdd=1.08 | 77.494 dBc | met on the schematic |
+| sfdr_fast_hot_low_stretch | at least 64 | slow_cold_cm_low input_cm_shift=0.1 temp=70 vdd=1.08 | 77.494 dBc | met on the schematic |
+| sfdr_fast_hot_low_stretch | at least 64 | fast_cm_high input_cm_shift=0.1 temp=70 vdd=1.08 | 71.716 dBc | met on the schematic |
+| sfdr_fast_hot_low_stretch | at least 64 | fast_cm_low input_cm_shift=0.1 temp=70 vdd=1.08 | 71.716 dBc | met on the schematic |
 
 Figures printed by each bench:
 
 | Bench | Corner | Figures |
 |---|---|---|
-| func | slow_cold_cm_high | cm_error_mv 4.4116, error_pct 0.437, gain_error_pct -0.813234, offset_mv 0.237059 |
-| func | slow_cold_cm_low | cm_error_mv 3.86675, error_pct 0.418112, gain_error_pct -0.785752, offset_mv -0.184749 |
-| func | fast_cm_high | cm_error_mv 0.9033, error_pct 0.3822, gain_error_pct -0.706454, offset_mv 0.218888 |
-| func | fast_cm_low | cm_error_mv 2.68145, error_pct 0.362713, gain_error_pct -0.668541, offset_mv -0.217259 |
-| track_bw | slow_cold_cm_high | bw_mhz 886.262 |
-| track_bw | slow_cold_cm_low | bw_mhz 908.598 |
-| track_bw | fast_cm_high | bw_mhz 1838.07 |
-| track_bw | fast_cm_low | bw_mhz 1881.82 |
-| sfdr | slow_cold_cm_high | cm_error_mv 4.3568, sfdr_dbc 89.811, hd2_dbc -89.811, hd3_dbc -90.813, sampled_sfdr_dbc 90.723, sampled_hd2_dbc -90.723, sampled_hd3_dbc -92.406 |
-| sfdr | slow_cold_cm_low | cm_error_mv 3.86795, sfdr_dbc 93.928, hd2_dbc -93.928, hd3_dbc -95.016, sampled_sfdr_dbc 85.111, sampled_hd2_dbc -95.038, sampled_hd3_dbc -85.111 |
-| sfdr | fast_cm_high | cm_error_mv 0.7491, sfdr_dbc 86.292, hd2_dbc -102.841, hd3_dbc -86.292, sampled_sfdr_dbc 95.250, sampled_hd2_dbc -102.257, sampled_hd3_dbc -95.250 |
-| sfdr | fast_cm_low | cm_error_mv 2.84135, sfdr_dbc 89.211, hd2_dbc -99.940, hd3_dbc -89.211, sampled_sfdr_dbc 99.263, sampled_hd2_dbc -99.628, sampled_hd3_dbc -99.263 |
+| func | slow_cold_cm_high | cm_error_mv 4.2772, error_pct 0.0027625, gain_error_pct 0.000143943, offset_mv -0.00716499 |
+| func | slow_cold_cm_low | cm_error_mv 2.60385, error_pct 0.0152625, gain_error_pct 0.0326944, offset_mv -0.00659409 |
+| func | fast_cm_high | cm_error_mv 0.2488, error_pct 0.0425375, gain_error_pct 0.083013, offset_mv -0.0230334 |
+| func | fast_cm_low | cm_error_mv 3.52635, error_pct 0.0642375, gain_error_pct 0.126985, offset_mv -0.021876 |
+| track_bw | slow_cold_cm_high | turn_on_ns 11.7823, bw_mhz 1082.78 |
+| track_bw | slow_cold_cm_low | turn_on_ns 11.8627, bw_mhz 1139.14 |
+| track_bw | fast_cm_high | turn_on_ns 2.6969, bw_mhz 1854.13 |
+| track_bw | fast_cm_low | turn_on_ns 2.6531, bw_mhz 1895.64 |
+| sfdr | slow_cold_cm_high | cm_error_mv 4.2132, sfdr_dbc 84.178, hd2_dbc -90.615, hd3_dbc -84.178, sampled_sfdr_dbc 90.043, sampled_hd2_dbc -90.043, sampled_hd3_dbc -92.513 |
+| sfdr | slow_cold_cm_low | cm_error_mv 2.6358, sfdr_dbc 84.609, hd2_dbc -90.658, hd3_dbc -84.609, sampled_sfdr_dbc 90.334, sampled_hd2_dbc -90.334, sampled_hd3_dbc -93.096 |
+| sfdr | fast_cm_high | cm_error_mv 0.4191, sfdr_dbc 85.531, hd2_dbc -108.284, hd3_dbc -85.531, sampled_sfdr_dbc 96.333, sampled_hd2_dbc -107.924, sampled_hd3_dbc -96.333 |
+| sfdr | fast_cm_low | cm_error_mv 3.70305, sfdr_dbc 89.895, hd2_dbc -105.918, hd3_dbc -89.895, sampled_sfdr_dbc 99.899, sampled_hd2_dbc -106.141, sampled_hd3_dbc -99.899 |
