@@ -44,7 +44,7 @@ The coarse-fine phase detector that follows the two channels is not built yet, a
 
 ## Results
 
-All figures below come from the `.ci/run` of revision 177d7d6 on a clean clone (2026-12-21), which ran `signoff run` on both configurations. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, together with the crossings, with its plots.
+All figures below come from the `.ci/run` of revision dc857d6 on a clean clone (2026-12-21), which ran `signoff run` on both configurations and exited 0; the run of 177d7d6 before it gave the same figure for every row. Later revisions change only documents and comments. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, together with the crossings, with its plots.
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The 0.3 ps of channel skew that the phase measurement aims at is not reached yet
 |---|---|---|---|---|---|
 | core track bandwidth (at least 500 MHz) | core_bw | 1494 | 1068 | 1112 | 1879 |
 
-In that run all 47 spec items of `signoff run signoff/snotrack.toml` passed, but the run ended SIGNOFF FAIL, because the planted fault cb_bottom_to_vss_model stopped the model bench instead of lowering its SFDR; the delay fit was mended after it (doc/design_notes.md). All four planted faults are meant to be caught: S4 on phi2 and the Cb bottom plate on vss by function_typ, the same Cb fault by the model's own row model_sfdr_typ, and the sequencer's valid counter one bit short by logic_bench. `signoff/pending` lists the parts of the phase detector that are not built yet and the two aims above.
+`signoff run signoff/snotrack.toml` ended with SIGNOFF PASS: all 47 of its spec items passed. All four planted faults were caught: S4 on phi2 and the Cb bottom plate on vss by function_typ, the same Cb fault by the model's own row model_sfdr_typ, and the sequencer's valid counter one bit short by logic_bench. `signoff/pending` lists the parts of the phase detector that are not built yet and the two aims above.
 
 The real-number model `model/snotrack_th.sv` ([doc/model.md](doc/model.md)) is characterised at each corner by three short decks on the same netlist: the track path, the charge frozen at the sampling instant, and the hold stage. The charge frozen at the sampling instant is fitted at the tone of each comparison in CI, and at 61.875, 101.875 and 141.875 MHz for the spectra, between which the model interpolates. Its 4096-point spectra from 50 to 150 MHz are in [doc/spectra.md](doc/spectra.md), from `make spectra`.
 
@@ -102,7 +102,7 @@ The crossings that CI does not run (fast and hot at 1.08 V, passives against tra
 
 ### Sign-off cost
 
-The CI run of 177d7d6 took 28.5 minutes on 8 cores and 190.6 minutes of user CPU time (`time bash .ci/run`), within the 200 minutes that keep a 2-core machine inside CI's 120 minutes. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints the simulation time of a run by bench, timing each run from the creation of its log, so that a run waiting for a free core is not counted.
+The CI run of 177d7d6, alone on the machine, took 28.5 minutes on 8 cores and 190.6 minutes of user CPU time (`time bash .ci/run`), within the 200 minutes that keep a 2-core machine inside CI's 120 minutes. It ran the same benches and decks as dc857d6, except that its planted fault cb_bottom_to_vss_model stopped after the model's track deck (the reason the fit was mended, doc/design_notes.md). The run of dc857d6 shared the machine with the crossings and spectra runs and took 42.3 minutes and 169.7 minutes of user CPU time. The table gives the run of 177d7d6. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints the simulation time of a run by bench, timing each run from the creation of its log, so that a run waiting for a free core is not counted.
 
 | Bench | Runs | CPU-minutes | Per run |
 |---|---|---|---|
