@@ -27,7 +27,10 @@ module snotrack_seq #(
 
   // Clear every register while enable is low, so en and valid drop at once,
   // even with the clock stopped, and every start counts from zero.
-  assign clear_n = rst_n & enable;
+  // always_comb runs once at time zero after the registers' process has started, so a
+  // reset held low from time zero still clears them; a continuous assign can settle first
+  // and leave them unknown when rst_n rises before the first clk edge.
+  always_comb clear_n = rst_n & enable;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin

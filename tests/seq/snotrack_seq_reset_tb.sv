@@ -35,6 +35,30 @@ module snotrack_seq_reset_tb;
     .frame(frame)
   );
 
+  // A second sequencer on the same clock is held in reset from time zero and released
+  // with enable already high, 15 ns before the first rising clk edge.
+  logic rst_n_early = 1'b0;
+  logic enable_early = 1'b1;
+  logic en_early;
+  logic valid_early;
+  logic frame_early;
+  int early_valid_cycles = 0;
+
+  snotrack_seq dut_early (
+    .clk(clk),
+    .rst_n(rst_n_early),
+    .enable(enable_early),
+    .en(en_early),
+    .valid(valid_early),
+    .frame(frame_early)
+  );
+
+  initial #10 rst_n_early = 1'b1;
+
+  always @(posedge clk) begin
+    if (valid_early === 1'b1) early_valid_cycles++;
+  end
+
   // run the clock, which holds its level while stopped
   always begin
     #(PERIOD_NS / 2.0);
@@ -67,12 +91,29 @@ module snotrack_seq_reset_tb;
     end
   endtask
 
+  task automatic read_early_outputs();
+    logic [2:0] outputs;
+
+    outputs = {en_early, valid_early, frame_early};
+    if ($isunknown(outputs)) begin
+      unknown_outputs += $countbits(outputs, 1'bx, 1'bz);
+      $display("UNKNOWN at %0.3f ns, release before the first clk edge: en %b, valid %b, frame %b",
+               $realtime, en_early, valid_early, frame_early);
+    end
+    if (rst_n_early === 1'b0 && outputs != 3'b000) begin
+      high_in_reset++;
+      $display("HIGH IN RESET at %0.3f ns, release before the first clk edge: en %b, valid %b, frame %b",
+               $realtime, en_early, valid_early, frame_early);
+    end
+  endtask
+
   // Read every output each nanosecond, half a step away from the stimulus,
   // and 1 ps after every change of rst_n.
   initial begin
     #(READ_STEP_NS / 2.0);
     forever begin
       read_outputs("periodic read");
+      read_early_outputs();
       #(READ_STEP_NS);
     end
   end
@@ -157,6 +198,9 @@ module snotrack_seq_reset_tb;
              readings, valid_cycles, frames, high_in_reset);
     if (valid_cycles == 0 || frames == 0)
       $fatal(1, "the sequencer never reached valid and frame, so the reads after reset cover too little");
+    $display("release before the first clk edge: valid cycles %0d", early_valid_cycles);
+    if (early_valid_cycles == 0)
+      $fatal(1, "the sequencer released before the first clk edge never reached valid");
     if (high_in_reset > 0) $fatal(1, "outputs high during reset");
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

@@ -195,13 +195,15 @@ The first rising clk edge that sees enable high sets the register enable_seen, a
 
 enable and rst_n together clear every register asynchronously, and the outputs are gated with the same clear. en and valid therefore fall within a gate delay of enable, also with the clock stopped, and every start counts the full VALID_CYCLES again. Only enable_seen can go metastable when the clear is released near a clock edge, because every other register then holds 0 with 0 at its input, so en is a synchronised copy of enable.
 
+A reset held low from power-up clears the registers without an edge on rst_n, so rst_n may rise before the first clk edge, with enable already high, and every output is still known from time zero. The clear is an `always_comb` rather than a continuous assignment for this reason, because a simulator evaluates it after the registers' process has started.
+
 | Command | What it runs | Figures |
 |---|---|---|
 | `make seq-bench` | the self-checking testbench around the model; `MODEL=FILE` takes another model file | failures |
 | `make seq-reset` | the reset test in Icarus | unknown_outputs |
 | `make seq-flow` | the stock OpenROAD-flow-scripts flow for ihp-sg13g2, written to `build/flow/` | route_violations, setup_slack_ns, hold_slack_ns |
 
-The testbench drives a 1.875 MHz full-scale tone (three periods in a 32-sample record) and reads the held output 22 ns after every falling clock edge while valid is high. Each reading must lie within 2 %FS of the differential input at the falling edge, with its common mode within 0.1 V of 0.6 V. The testbench also checks the en and valid delays, the position and period of frame, and the fall of en and valid within 1 ns of enable with the clock running, stopped low and stopped high, each followed by a full restart. The reset test reads every output each nanosecond from time zero, with rst_n low from the start and asserted again with enable low and high and with the clock running and stopped.
+The testbench drives a 1.875 MHz full-scale tone (three periods in a 32-sample record) and reads the held output 22 ns after every falling clock edge while valid is high. Each reading must lie within 2 %FS of the differential input at the falling edge, with its common mode within 0.1 V of 0.6 V. The testbench also checks the en and valid delays, the position and period of frame, and the fall of en and valid within 1 ns of enable with the clock running, stopped low and stopped high, each followed by a full restart. The reset test reads every output each nanosecond from time zero, with rst_n low from the start and asserted again with enable low and high and with the clock running and stopped. A second sequencer on the same clock holds rst_n low from time zero and releases it with enable high 15 ns before the first rising clk edge, and must reach valid.
 
 The flow times the block at 50 ns at both Liberty corners (CORNERS = slow fast) with a 5% derate, early and late, 0.2 ns of setup and 0.05 ns of hold uncertainty, and a fifth of the period outside the block on every port. It runs on two threads and takes about two minutes. On this revision it gave 0 routing violations, 28.897 ns of setup slack (slow) and 0.128 ns of hold slack (fast).
 
