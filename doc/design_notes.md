@@ -68,6 +68,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 ## Sequencer
 
 - **en, valid and frame stayed unknown with rst_n held low from time zero** (reset test in Icarus, rst_n low by its declaration). No edge marked the start of that reset, so the asynchronous clear never ran and the registers kept x until the first clock edge. The outputs are now gated with the clear as well, so they read 0 whenever rst_n or enable is low.
+- **valid stayed unknown after a reset held from time zero and released before the first clk edge** (a property test of the sequencer, written from its README, with enable already high). The gate on the outputs kept them at 0 while rst_n was low, but the registers had never been cleared, so en and valid read x from the release, and valid stayed x until enable fell, because the start counter counted from x. The clear is now an `always_comb`, which the language evaluates at time zero after the registers' process has started, so the held reset clears them without an edge. The reset test runs a second sequencer through this case.
 - **The reset test saw en and valid high in reset** at the instants rst_n fell. Its reads fell on the same nanosecond as the stimulus and ran ahead of the clear. The reads now lie half a nanosecond off the stimulus.
 - **The first flow run stopped in the power grid** (PDN-0185). The platform grid places 2.2 um TopMetal1 straps at a 75.6 um pitch from a 13.6 um offset, which did not fit a 45 um core. The core is now 65 um square in a 100 um die.
 - **Hold repair added 23 buffers to 13 registers** (worst hold slack -0.072 ns at en_q before repair). The 0.2 ns clock uncertainty of the constraints applied to hold as well as setup. Hold now has 0.05 ns, the flow adds one buffer, and the hold slack is 0.128 ns at the fast corner.
