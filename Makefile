@@ -7,7 +7,7 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 MODEL ?= model/snotrack_th.sv
 
-.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings seq-bench seq-reset seq-flow model spectra datasheet clean
+.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings seq-bench seq-reset seq-flow phase-bench model spectra datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -71,6 +71,12 @@ seq-reset:
 	@mkdir -p build/seq
 	iverilog -g2012 -o build/seq/snotrack_seq_reset_tb.vvp tests/seq/snotrack_seq_reset_tb.sv rtl/snotrack_seq.sv
 	vvp -n build/seq/snotrack_seq_reset_tb.vvp
+
+# phase logic testbench from synthetic tap words
+phase-bench:
+	@mkdir -p build/phase
+	iverilog -g2012 -o build/phase/snotrack_phase_tb.vvp tests/phase/snotrack_phase_tb.sv rtl/snotrack_phase.sv
+	vvp -n build/phase/snotrack_phase_tb.vvp
 
 # sequencer through the stock OpenROAD flow, written to build/flow
 seq-flow:

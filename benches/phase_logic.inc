@@ -1,5 +1,11 @@
 * Phase logic in Icarus through d_cosim
 
+* bridges and the logic model
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model phase_model d_cosim simulation="ivlng" sim_args=["snotrack_phase_probe"]
+.model inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
 .subckt phase_logic clk rst_n enable average2 average1 average0
 + tap0_0 tap0_1 tap0_2 tap0_3 tap0_4 tap0_5 tap0_6 tap0_7 tap0_8 tap0_9
 + tap0_10 tap0_11 tap0_12 tap0_13 tap0_14 tap0_15 tap0_16 tap0_17 tap0_18 tap0_19
@@ -21,7 +27,6 @@
 
 * analog to logic at half the supply
 * A bridge delay of 1 ps keeps the taps and clk in the order that the analog run gives them.
-.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 acontrols [clk rst_n enable average2 average1 average0] [logic_clk logic_rst_n logic_enable
 + logic_average2 logic_average1 logic_average0] to_logic
 * vector bits go most significant first
@@ -86,19 +91,18 @@ alogic [logic_clk logic_rst_n logic_enable logic_average2 logic_average1 logic_a
 + logic_phase17 logic_phase16 logic_phase15 logic_phase14 logic_phase13 logic_phase12 logic_phase11 logic_phase10 logic_phase9 logic_phase8
 + logic_phase7 logic_phase6 logic_phase5 logic_phase4 logic_phase3 logic_phase2 logic_phase1 logic_phase0
 + logic_phase_valid logic_no_crossing] null phase_model
-.model phase_model d_cosim simulation="ivlng" sim_args=["snotrack_phase_probe"]
 
 * logic to analog, swapb made here
 aswapb logic_swap logic_swapb inverter
-.model inverter d_inverter(rise_delay=1p fall_delay=1p)
 acontrols_out [logic_swap logic_swapb logic_zero logic_cal logic_phase_valid logic_no_crossing]
 + [swap swapb zero cal phase_valid no_crossing] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .ends phase_logic
 
 * Detector with its logic, the taps inside
+* The supply ports are not named vdd and vss: with a port named vdd, ngspice joined the
+* detector's supply to a new node named {vdd} inside this subcircuit, left at about 0.3 V.
 .subckt phase_detector outp_a outn_a outp_b outn_b clk en rst_n enable average2 average1 average0
-+ swap zero cal phase_valid no_crossing vdd vss
++ swap zero cal phase_valid no_crossing supply ground
 xpd outp_a outn_a outp_b outn_b clk swap swapb zero cal
 + tap0_0 tap0_1 tap0_2 tap0_3 tap0_4 tap0_5 tap0_6 tap0_7 tap0_8 tap0_9
 + tap0_10 tap0_11 tap0_12 tap0_13 tap0_14 tap0_15 tap0_16 tap0_17 tap0_18 tap0_19
@@ -116,7 +120,7 @@ xpd outp_a outn_a outp_b outn_b clk swap swapb zero cal
 + tap1_50 tap1_51 tap1_52 tap1_53 tap1_54 tap1_55 tap1_56 tap1_57 tap1_58 tap1_59
 + tap1_60 tap1_61 tap1_62 tap1_63 tap1_64 tap1_65 tap1_66 tap1_67 tap1_68 tap1_69
 + tap1_70 tap1_71 tap1_72 tap1_73 tap1_74 tap1_75 tap1_76 tap1_77 tap1_78 tap1_79
-+ en vdd vss snotrack_pd
++ en supply ground snotrack_pd
 xlogic clk rst_n enable average2 average1 average0
 + tap0_0 tap0_1 tap0_2 tap0_3 tap0_4 tap0_5 tap0_6 tap0_7 tap0_8 tap0_9
 + tap0_10 tap0_11 tap0_12 tap0_13 tap0_14 tap0_15 tap0_16 tap0_17 tap0_18 tap0_19

@@ -99,6 +99,23 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **signoff_cost.py counted the wait for a free core as run time.** signoff writes each run's command file before the run waits for a core, and the script timed runs from that file. It now times each run from the creation of its log and says so where a file system gives no creation time. The 284 CPU-minutes that it printed for an earlier run therefore overstate that run.
 - **Start-up, settling, feedthrough, power, power-down and noise ran at step limits finer than their figures need.** Halving runs at the corner where each is tightest: startup at 400 ps and reltol 1e-3 gave the same ready times as 200 ps at 1e-4 (347.05 and 397.05 ns at typ and slow_cold, held samples within 0.015 mV), settle at 100 ps 13.015 ns against 13.021 ns at 50 ps (slow), feedthrough at 100 ps -93.339 dB against -93.359 dB (fast), power at 200 ps 1.66329 mW against 1.66328 mW (typ), power-down at 500 ps 23.38 uA against 23.35 uA (fast), noise at 200 ps 175.638 uVrms both (slow, 70 C). A 200 ps limit in loop saved nothing and was reverted. sfdr at 160 ps moved the SFDR by 1.9 dB at typ and stays at 80 ps.
 
+## Phase detector
+
+Figures in this section come from the schematic benches named, at typ unless the entry says otherwise.
+
+- **The comparator's output gate sat 0.2 V off the balance point of the stage before it** (zcd, first cut with a NAND on the second stage's output), which left 1.4 to 1.7 mV of offset after the store and a delay difference of 49 ns. The decision stage is now a replica of the second stage's sink diode, fed by a mirror of the first stage's load, so it trips where the second stage balances.
+- **An NMOS-only input leg could not pass 0.76 V at slow_cold,** and the offset read 1.2 mV at an input common mode of 0.66 V. The leg is a transmission gate.
+- **A capacitor-coupled offset store drooped** by 0.46 mV in one period of a 5 kHz IF, because the floating second-stage gates swing with the signal and leak. The offset is now corrected by an auxiliary input pair whose gates sit on 1 pF hold capacitors and never see the signal. Single hold switches still leaked 3 pA whenever the amplifier output swung to a rail, 60 uV a period at typ and 140 uV at fast, so each switch is split and its middle pulled to vdd between stores. The offset now moves by under 1 uV over 200 us of a full-scale IF.
+- **The store loop kicked its hold capacitors** by 60 mV when zero rose with the amplifier output at a rail, and had not recovered 100 ns later at slow_cold (1.57 mV of offset). 500 kohm in series with each hold path limits the kick.
+- **The delay difference missed at the slow corners with less second-stage current** (10.4 ns at slow and 10.6 ns at slow_cold with 60% of the current); a cascoded decision stage gave 9.35 ns. Both were reverted; the comparator draws 43 uA at typ.
+- **Equal starved currents made the delay-line stages with a rising output 20% faster** than those with a falling one, because both halves of a starved inverter fight while its input ramps. The NMOS starver carries 1.6 times the PMOS current, and the two delays now differ by 2 to 5% (tdl at the four corners).
+- **A launch 50 ns after en read a stage delay of 0.63 ns against 0.98 ns settled** (tdl), because the bias diodes charged 80 starver gates at the starved current. The diodes run at four times that current, and the bias settles to 1% within about 120 ns of en.
+- **The delay-line reference lost its PMOS mirror's headroom at slow_cold** (its feedback node at 1.008 V on 1.08 V, 13% less current at 1.0 V). A wider, shorter second reference device brought the node to 0.858 V, and the current moves 1.6% between 1.08 and 1.0 V.
+- **The co-simulation passed only the low 32 bits of a vector port.** In ngspice's d_cosim with Icarus, a 64-bit input port read its bit 0 alone, and bits 40 and 63 were lost. The logic's probe takes each 80-bit tap word as four 20-bit ports and joins them.
+- **The phase logic's first testbench run took 478 CPU-s,** from loops over 80 taps in the logic and a per-tap model in the testbench. Vector operations, a halving search for the first and last set bit and a fast path for a quiet line brought it to about 30 s.
+- **Swaps at a 1 MHz IF waited 2.3 periods for the time-out** (phase_bench), because the other channel's latest crossing was still in its noise window and missing from the history. The prediction now steps on by one crossing, and the first result comes 4.55 IF periods after enable.
+- **Two planted faults in copies of the logic passed the first cases.** Counting a transition twice was hidden by the noise window, and one line's F on both lines was hidden by the swap, which cancels F errors when the crossings land on random taps. The clock-edge case now runs lines of 34.2 and 71.3 taps with b near an edge, and the burst case runs a wide burst on a and a narrow one on b. Nine faults (unwrap removed, swap removed, sign flipped, result doubled, double counting, one F for both lines, bubble filter removed, first transition in place of the midpoint, refinement removed) each fail at least one case.
+
 ## Model
 
 Figures in this section come from the model benches at the corner named, on the extracted sampler core and the schematics of the other blocks, unless the entry says otherwise.
