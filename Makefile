@@ -7,7 +7,7 @@ CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 MODEL ?= model/snotrack_th.sv
 
-.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings seq-bench seq-reset seq-flow phase-bench model spectra datasheet clean
+.PHONY: setup sim sfdr test pytest layout layout-png signoff step-check crossings seq-bench seq-reset seq-flow phase-bench chain model spectra datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -77,6 +77,15 @@ phase-bench:
 	@mkdir -p build/phase
 	iverilog -g2012 -o build/phase/snotrack_phase_tb.vvp tests/phase/snotrack_phase_tb.sv rtl/snotrack_phase.sv
 	vvp -n build/phase/snotrack_phase_tb.vvp
+
+# whole chain at one corner, outside CI (signoff/pending, whole_chain)
+chain: layout
+	@mkdir -p build
+	printf '%s\n' 'include = "signoff/snotrack.toml"' '' '[[bench]]' 'name = "chain"' \
+	  'command = "python3 scripts/cosim_bench.py chain.sp --phase-deg 37.61 --case equal --minutes 120"' \
+	  'cell = ["snotrack_sampler", "snotrack_switches", "snotrack_ota", "snotrack_cmfb", "snotrack_bias", "snotrack_clkgen", "snotrack_lpf", "snotrack_swap", "snotrack_zcd", "snotrack_tdl"]' \
+	  'minutes = 130' > build/chain.toml
+	signoff sim build/chain.toml chain --corner $(CORNER) --samples 0
 
 # sequencer through the stock OpenROAD flow, written to build/flow
 seq-flow:

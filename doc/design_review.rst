@@ -5,7 +5,8 @@ The plan was reviewed before design work, and the plan was fixed where a case fa
 second reading of the plan added cases 13 to 15, a reading of the first cut added cases 16
 to 22, case 23 came with the drawn core, and cases 24 to 26 with the sequencer and the
 model. A reading of the signed-off design added cases 27 to 31, its clean-clone sign-off
-runs cases 40 and 41, and the review of the second channel's plan cases 35 and 39. Each row below names the test or run that
+runs cases 40 and 41, the review of the second channel's plan cases 32 to 39, and a
+property test of the sequencer case 42. Each row below names the test or run that
 covers the case in this repository, or says that it is still open and where it will be
 covered. Benches are in ``benches/`` and rows in ``signoff/snotrack.toml`` and its locked
 limits.
@@ -282,6 +283,33 @@ limits.
        edge, with every tone whole in the 8 ns window.
      - Row turn_on holds the turn-on time of S1 (rising clk to 90% of its final gate-source
        voltage) at every corner; rows bandwidth and core_bandwidth.
+   * - 32
+     - An offset hides a weak channel: with b 30 dB below a, b reaches the comparator at
+       6.3 mV peak, and 5 mV of comparator offset leaves it without a crossing.
+     - serious
+     - The comparator stores its offset while zero is high, and the detector accepts b down
+       to -20 dB (20 mV peak at the comparator). The logic raises no_crossing when a channel
+       gives no crossing within two expected periods.
+     - Row comparator_offset (``zcd``, every corner, at most 1 mV). ``pd_function`` runs b at
+       -20 dB (row phase_detector). ``phase_bench`` runs the case b missing, which must raise
+       no_crossing and keep phase_valid low (row phase_logic).
+   * - 33
+     - Averaging wraps near 0 and 360 degrees: rising crossings at 18.1 and falling ones at
+       351.9 degrees average to 185.
+     - serious
+     - The logic unwraps every value to within half a cycle of the first one of the result,
+       averages, and wraps once.
+     - ``phase_bench`` runs phases of 0, +0.01 and -0.01 (359.99) degrees, the last two at a
+       10 kHz IF (row phase_logic).
+   * - 34
+     - Two lines' taps subtracted as one unit: with F of 33 and 34, b at 180 degrees reads
+       185.45 and 174.71 in the two swap states.
+     - serious
+     - Each timestamp is n - m/F with its own line's F, refined to a fraction of a tap from
+       transitions that show in two consecutive words.
+     - ``phase_bench`` runs lines of 33.4 and 33.6 taps and of 34.2 and 71.3 taps (row
+       phase_logic). ``pd_function`` runs at slow, where the lines read their own F (row
+       phase_detector).
    * - 35
      - Two clock generators give a channel skew sigma of 0.51 ps, above the 0.3 ps that the
        phase measurement needs.
@@ -291,6 +319,28 @@ limits.
        not built yet (signoff/pending).
      - ``aperture`` runs on snotrack_dual over 10 samples (locked stretch row aperture, and
        stretch row channel_skew at 0.3 ps).
+   * - 36
+     - The whole chain never runs in CI, and its run time does not add up.
+     - serious
+     - A chain bench in CI with a step limit proven by a halving run.
+     - ``chain`` (row whole_chain); the corners it does not run in CI stand in
+       signoff/pending with their figures. The README states the CPU and wall time of the
+       cited run.
+   * - 37
+     - A minimum-width 100 kohm rhigh resistor mismatches by 1.2%, six times the 0.2% tau
+       budget, and the swap comes after the filters.
+     - minor
+     - Each filter resistor is rppd (1.5 %·um against 5 %·um for rhigh), 2 by 770 um. 16
+       fixed-seed samples at typ gave a tau sigma of 0.066% between the two sides.
+     - Open: ``pd_function`` over mismatch samples is not built yet (signoff/pending,
+       phase_detector_mismatch).
+   * - 38
+     - The comparator input sits at 0.54 V at 1.08 V, where a PMOS pair lacks headroom at
+       slow_cold.
+     - minor
+     - An NMOS input pair in weak inversion, with transmission gates at its inputs.
+     - ``zcd`` runs at input common modes of 0.54 and 0.66 V at every corner, slow_cold at
+       1.08 V included (rows comparator_delay and comparator_offset).
    * - 39
      - Crosstalk from a strong channel a into a weak channel b of -80 dBc gives 0.057 degrees
        with b 20 dB below a.
@@ -313,3 +363,12 @@ limits.
      - Step limits proven coarser by halving runs, the model's comparison at one tone fits
        that tone alone, and signoff_cost.py times each run from its start.
      - The README states the CPU and wall time of the cited CI run.
+   * - 42
+     - With rst_n held low from time zero without an edge and released with enable high
+       before the first clk edge, no sequencer register was cleared, and valid stayed
+       unknown until enable fell.
+     - minor
+     - The sequencer's clear is an ``always_comb``, which runs at time zero after the
+       registers' process has started, so a held reset clears them.
+     - ``seq_reset`` runs a second sequencer through that case and counts its unknown
+       outputs (row logic_reset).

@@ -3,15 +3,17 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from model_bench import BenchError, Corner, compose, run_spice  # noqa: E402
+from model_bench import SPICE_ERROR, BenchError, Corner, compose  # noqa: E402
 
 PHASE_BITS = 18
 LOGIC_SOURCES = ["rtl/snotrack_phase.sv", "benches/snotrack_phase_probe.sv"]
@@ -73,6 +75,39 @@ def parse_case(words):
     return name, params
 
 
+def start_case(corner, name, lines):
+    """Write one case's deck beside its logic and start ngspice on it."""
+    folder = corner.folder / name
+    build_logic(folder)
+    (folder / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return process, log
+
+
+def finish_case(corner, name, process, log, deadline):
+    """Wait for one case, and return its log and CPU seconds. An error, a non-zero exit or the
+    deadline fails."""
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            log.close()
+            raise BenchError(f"case {name} did not finish in time; see {corner.folder / name / name}.log")
+        time.sleep(1)
+    log.close()
+    code = os.waitstatus_to_exitcode(status)
+    text = (corner.folder / name / f"{name}.log").read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if SPICE_ERROR.search(line)]
+    if code != 0 or errors:
+        raise BenchError(f"case {name} failed (exit {code}): {errors[0] if errors else 'no message'}; "
+                         f"see {corner.folder / name / name}.log")
+    return text, usage.ru_utime + usage.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a deck of the phase detector with its logic and print the phase error")
     parser.add_argument("deck", help="deck in benches/")
@@ -83,18 +118,25 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     results = {}
+    running = {}
     try:
         corner = Corner()
         say(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, deck {args.deck}, phase {args.phase_deg} degrees")
         errors = []
-        for words in args.case:
-            name, params = parse_case(words)
-            say(f"case {name}: {' '.join(f'{key}={value}' for key, value in params) or 'deck defaults'}")
+        cases = [parse_case(words) for words in args.case]
+        if len({name for name, _ in cases}) != len(cases):
+            raise BenchError("two cases share a name")
 
-            # build the logic beside the deck and run it
-            build_logic(corner.folder / name)
+        # start every case at once, one ngspice each
+        for name, params in cases:
+            say(f"case {name}: {' '.join(f'{key}={value}' for key, value in params) or 'deck defaults'}")
             lines = compose(corner, args.deck, [("phase_deg", args.phase_deg)] + params)
-            text, cpu = run_spice(corner, name, lines, args.minutes * 60)
+            running[name] = start_case(corner, name, lines)
+        deadline = time.monotonic() + args.minutes * 60
+
+        for name, _ in cases:
+            text, cpu = finish_case(corner, name, *running[name], deadline)
+            say(f"case {name}: ran in {cpu:.1f} CPU-s")
 
             # take the first result
             found = read_results(text)
@@ -113,6 +155,16 @@ def main(argv=None):
     except (BenchError, subprocess.TimeoutExpired, OSError) as error:
         print(f"cosim: failed: {error}", file=sys.stderr, flush=True)
         return 1
+    finally:
+        # stop any case still running after a failure
+        for process, log in running.values():
+            try:
+                if process.poll() is None:
+                    process.kill()
+                    process.wait()
+            except ChildProcessError:
+                pass
+            log.close()
 
     if broken := [name for name, value in results.items() if not math.isfinite(value)]:
         print(f"cosim: failed: {', '.join(broken)} not finite", file=sys.stderr, flush=True)

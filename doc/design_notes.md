@@ -115,6 +115,9 @@ Figures in this section come from the schematic benches named, at typ unless the
 - **The phase logic's first testbench run took 478 CPU-s,** from loops over 80 taps in the logic and a per-tap model in the testbench. Vector operations, a halving search for the first and last set bit and a fast path for a quiet line brought it to about 30 s.
 - **Swaps at a 1 MHz IF waited 2.3 periods for the time-out** (phase_bench), because the other channel's latest crossing was still in its noise window and missing from the history. The prediction now steps on by one crossing, and the first result comes 4.55 IF periods after enable.
 - **Two planted faults in copies of the logic passed the first cases.** Counting a transition twice was hidden by the noise window, and one line's F on both lines was hidden by the swap, which cancels F errors when the crossings land on random taps. The clock-edge case now runs lines of 34.2 and 71.3 taps with b near an edge, and the burst case runs a wide burst on a and a narrow one on b. Nine faults (unwrap removed, swap removed, sign flipped, result doubled, double counting, one F for both lines, bubble filter removed, first transition in place of the midpoint, refinement removed) each fail at least one case.
+- **The detector ran from a supply of about 0.3 V in its first co-simulation** (pd_function at typ). The subcircuit that joins snotrack_pd to the logic had ports named vdd and vss, and ngspice connected the detector's supply to a new node named {vdd} inside it, so the comparators' outputs and the taps rose to only 0.34 V and the logic saw no crossing in 30 us. A small deck with the same port names did not repeat it, and the cause was not found; the ports are now named supply and ground, and the expanded listing shows every device on vdd.
+- **No operating point converged with the logic's bridges in the circuit** (pd_function and chain at typ). Gmin stepping, source stepping and the transient fallback all failed, while the same detector with ideal sources for swap, zero and cal converged. The benches start from initial conditions (uic), with the filters and their capacitors' inner nodes at vdd/2.
+- **A run of the detector with its logic takes about 100 CPU-s per microsecond** (pd_function at typ, about 750 transistors). The delay lines hold 700 of them, every device is evaluated at every time point, and the clock and the staircase set about 1000 time points a microsecond whatever the step limit, so a 1 ns limit in place of 200 ps saved little. A reltol of 1e-3 cut the iterations by a third, but its run stopped with "timestep too small" 1.97 us into the record and is not used.
 
 ## Model
 
