@@ -46,6 +46,8 @@ xdetector outp_a outn_a outp_b outn_b clk en rst_n enable average2 average1 aver
 .control
 save v(phase_valid) v(no_crossing) v(swap) v(zero) v(cal)
 stop when v(phase_valid) > 0.5
+* Run at a 5 ns step limit: against 2.5 ns the equal case gave the same result code
+* (100523, 138.047 degrees, typ). The clock and the staircase set most time points.
 tran $&limit 35u 0 $&limit uic
 .endc
 .end

@@ -40,7 +40,70 @@ A frequency-domain NIRS measurement compares the phase of the modulated light at
 | ibias | input | 20 uA bias current for both channels |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The coarse-fine phase detector that follows the two channels is not built yet, and its parts stand in `signoff/pending`.
+The coarse-fine phase detector that follows the two channels is described below.
+
+## Phase detector
+
+The coarse-fine phase detector measures the phase of channel b's IF against channel a's. The held output of each channel returns to zero in track, so its average carries the IF at half the held amplitude. snotrack_lpf smooths it with a passive RC of 0.5 us per side. snotrack_zcd, a comparator without hysteresis whose offset is stored while zero is high, marks each zero crossing, and snotrack_tdl delays its output through 80 current-starved stages of about 1 ns. At every rising clk edge the logic latches the 80 taps of each line, so the position of a transition along the line gives the time from the crossing to the clock edge, and a 16-bit counter gives the coarse time. snotrack_swap crosses the two filters over to the two comparators between the two halves of each result, so the comparators' and lines' own delays and offsets cancel in the mean. The logic averages the rising and the falling crossings, unwraps every value to within half a cycle of the first, and gives one 18-bit phase per result.
+
+```
+ outp_a outn_a --> snotrack_lpf a --+                +--> snotrack_zcd 0 --zc0--> snotrack_tdl 0 --tap0[79:0]--+
+                                    snotrack_swap                                                              snotrack_phase --> phase[17:0], phase_valid, no_crossing
+ outp_b outn_b --> snotrack_lpf b --+                +--> snotrack_zcd 1 --zc1--> snotrack_tdl 1 --tap1[79:0]--+
+                                    ^ swap, swapb         ^ zero                  ^ cal, clk                       ^ clk, rst_n, enable, average[2:0]
+```
+
+snotrack_pd (`circuits/snotrack_pd.spice`) holds the analog part, and snotrack_phase (`rtl/snotrack_phase.sv`) is synthesisable SystemVerilog that holds the tap latches.
+
+| Port of snotrack_pd | Direction | Description |
+|---|---|---|
+| outp_a, outn_a, outp_b, outn_b | input | held outputs of snotrack_dual |
+| clk | input | the 20 MHz sampling clock |
+| swap, swapb | input | swap high sends channel a to comparator 1 and b to comparator 0; swapb is its complement |
+| zero | input | high to store the comparators' offsets, for 2 clock cycles |
+| cal | input | high to send clk down both delay lines in place of the comparator outputs |
+| tap0_0 to tap0_79, tap1_0 to tap1_79 | output | the lines' taps, tap 0 nearest the input; even taps are inverted |
+| en | input | high to run; low turns every bias current off |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+| Port of snotrack_phase | Direction | Description |
+|---|---|---|
+| clk | input | the 20 MHz sampling clock |
+| rst_n | input | asynchronous reset, active low |
+| enable | input | high to measure |
+| average[2:0] | input | 2^average IF periods in each swap state, 0 to 6 |
+| tap0[79:0], tap1[79:0] | input | the taps of lines 0 and 1 |
+| swap, zero, cal | output | to snotrack_pd |
+| phase[17:0] | output | phase of b against a, positive when b lags, 360/2^18 degrees a step |
+| phase_valid | output | high for one clk cycle when a new result is on phase |
+| no_crossing | output | high while a channel has given no crossing for two expected IF periods; phase_valid stays low |
+
+At enable the logic stores the offsets and calibrates both lines at once. With cal high a line carries clk, and the tap that the rising edge launched one period earlier has reached gives F, the line's taps per period, to a whole tap. A transition that shows in two consecutive tap words moves by floor(F) or ceil(F) taps, as often as F's fraction says, so the logic refines F from those moves, to about 0.05 tap after about 100 of them. Each timestamp is n - m/F with its own line's F. Noise that toggles the comparator at a crossing is taken as the midpoint of the first and last transitions within a window of 4 clock cycles. Each swap, and the offset store and calibration at the start of each result, is placed in the longest interval without a crossing of either channel, and the logic ignores the lines while they act. At an IF of 1 MHz a calibration does not fit into a quarter period, so it runs at the start of the result and blanks about one crossing of each channel. The first result comes 3.8 IF periods after enable at 250 kHz and 4.6 at 1 MHz (phase_bench). Yosys synthesises the logic to 21873 cells, 1326 of them flip-flops.
+
+### Results of the phase detector
+
+The figures below come from `signoff sim` runs of the committed circuits at each corner, on the schematics (the detector is not drawn yet), one run a corner. The rows are the project's own, in `signoff/snotrack.toml`, and CI runs all of them except the chain.
+
+| Row (limit) | Bench | typ | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| comparator delay, 20 mV against 0.2 V peak at 10 kHz (at most 10 ns) | zcd | 2.95 | 3.93 | 5.35 | 2.30 |
+| comparator offset after the store (at most 1 mV) | zcd | 0.096 | 0.056 | 0.028 | 0.079 |
+| delay-line taps per clock period (33 to 72) | tdl | 52 | 46 | 45 | 51 |
+| delay-line stage delay (0.7 to 1.5 ns) | tdl | 0.941 | 1.067 | 1.103 | 0.965 |
+| delay-line span (at least 1.1 periods) | tdl | 1.51 | 1.71 | 1.76 | 1.54 |
+| taps out of order (0) | tdl | 0 | 0 | 0 | 0 |
+| phase error at 250 kHz, equal and b at -20 dB (at most 0.2 degrees) | pd_function | 0.757, 0.630 | not run | 0.782, stopped | 1.121, 0.270 |
+| failed cases of the logic's testbench (0 of 14) | phase_bench | 0 | | | |
+
+The phase error misses its limit. With 137.29 degrees applied, the first result reads 138.05 degrees at typ, while the logic's own testbench reads 149.99 against 150 degrees at the same IF from modelled lines, so the cause lies in the analog detector or in what the model of the lines leaves out, and it is not found yet. The run at slow_cold with b at -20 dB stopped with "timestep too small". The whole chain (`make chain`) has not given a result yet, because a run takes well over an hour of CPU time. These items stand in `signoff/pending`.
+
+| Command | What it runs | Figures |
+|---|---|---|
+| `make sim BENCH=zcd CORNER=...` | the comparator from the filter, ramps at the two slopes and both input common modes | delay_difference_ns, offset_mv |
+| `make sim BENCH=tdl CORNER=...` | one calibration and one launch of a delay line | taps_per_period, taps_out_of_order, stage_delay_ns, span_periods |
+| `make sim BENCH=pd_function CORNER=...` | snotrack_pd with the logic in Icarus (d_cosim), two cases side by side, about 28 CPU-minutes each | phase_error_deg |
+| `make phase-bench` | the logic's self-checking testbench, about 30 s | failures |
+| `make chain CORNER=...` | snotrack_dual, snotrack_pd and the logic from two 61 MHz tones, outside CI | phase_error_deg |
 
 ## Results
 
@@ -218,9 +281,9 @@ The planted fault valid_counter_short declares the start counter one bit short, 
 | `layout/` | the KLayout script that draws the sampler core, and the one that pictures it |
 | `model/` | the real-number model `snotrack_th.sv` and its tone testbench |
 | `measure/` | the FFT (`spectrum.py`), the device-stress reader (`stress.py`) and the model fits (`model_fit.py`) |
-| `scripts/` | the crossings run, the sign-off cost summary, the model bench and spectra, and the datasheet and its plots |
-| `rtl/` | the sequencer in SystemVerilog |
+| `scripts/` | the crossings run, the sign-off cost summary, the model bench and spectra, the phase detector's co-simulation bench, and the datasheet and its plots |
+| `rtl/` | the sequencer and the phase logic in SystemVerilog |
 | `flow/` | the OpenROAD flow settings, constraints and script for the sequencer |
-| `tests/` | tests of the measurements and the model, the sequencer's testbenches in `tests/seq/`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurements, the model and the phase result reader, the sequencer's testbenches in `tests/seq/`, the phase logic's testbench in `tests/phase/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet with its plots, design notes, the design review, the crossings record, the model guide and its spectra, and the layout picture |
