@@ -82,7 +82,7 @@ At enable the logic stores the offsets and calibrates both lines at once. With c
 
 ### Results of the phase detector
 
-The figures below come from `signoff sim` runs of the committed circuits at each corner, on the schematics (the detector is not drawn yet), one run a corner. The rows are the project's own, in `signoff/snotrack.toml`, and CI runs all of them except the chain.
+The figures below come from the clean-clone `.ci/run` of revision a2d7673 (2026-12-21), on the schematics (the detector is not drawn yet), except the phase error at fast and slow_cold, which comes from `signoff sim` runs of the same circuits. The rows are the project's own, in `signoff/snotrack.toml`, and CI runs all of them except the chain, pd_function at typ alone.
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -107,7 +107,7 @@ The phase error misses its limit. With 137.29 degrees applied, the first result 
 
 ## Results
 
-All figures below come from the `.ci/run` of revision dc857d6 on a clean clone (2026-12-21), which ran `signoff run` on both configurations and exited 0; the run of 177d7d6 before it gave the same figure for every row. Later revisions change only documents and comments. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, together with the crossings, with its plots.
+All figures below come from the `.ci/run` of revision dc857d6 on a clean clone (2026-12-21), which ran `signoff run` on both configurations and exited 0; the run of 177d7d6 before it gave the same figure for every row, and so did the clean-clone run of a2d7673, which added the phase detector's rows. In every bench of `signoff/snotrack.toml` the sampler core is the netlist extracted from its layout, and the other blocks are their schematics with estimated wire loads for the routing outside the core (signoff labels such rows "on the schematic", because not every block is extracted). The stress row, which the specification sets on the schematic, therefore also runs with the extracted core. The bench that makes each figure is named, and `make sim BENCH=... CORNER=...` runs it alone. Noise is an estimate from .noise at 70 C, because ngspice has no periodic noise analysis. The [datasheet](doc/datasheet.md) gives the same figures as minimum, typical and maximum, together with the crossings, with its plots.
 
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -165,26 +165,29 @@ The crossings that CI does not run (fast and hot at 1.08 V, passives against tra
 
 ### Sign-off cost
 
-The CI run of 177d7d6, alone on the machine, took 28.5 minutes on 8 cores and 190.6 minutes of user CPU time (`time bash .ci/run`), within the 200 minutes that keep a 2-core machine inside CI's 120 minutes. It ran the same benches and decks as dc857d6, except that its planted fault cb_bottom_to_vss_model stopped after the model's track deck (the reason the fit was mended, doc/design_notes.md). The run of dc857d6 shared the machine with the crossings and spectra runs and took 42.3 minutes and 169.7 minutes of user CPU time. The table gives the run of 177d7d6. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints the simulation time of a run by bench, timing each run from the creation of its log, so that a run waiting for a free core is not counted.
+The clean-clone `.ci/run` of a2d7673, alone on the machine, took 52.4 minutes on 8 cores and 260.5 minutes of user CPU time (`time bash .ci/run`). That is over the 200 minutes that keep a 2-core machine inside CI's 120 minutes, and the excess stands in `signoff/pending` (signoff_cost). The phase detector's rows added about 60 minutes: pd_function runs its two cases side by side, each about 25 CPU-minutes, and zcd, tdl and phase_bench about 7 minutes together. The run ended with SIGNOFF PASS for the sampler and SIGNOFF OPEN for snotrack, whose one failed item (phase_detector) is on the pending list. `python3 scripts/signoff_cost.py build/signoff/snotrack build/signoff/sampler` prints the simulation time of a run by bench, timing each run from the creation of its log, so that a run waiting for a free core is not counted. It times a run as one process, so pd_function, which runs two ngspice processes at once, counts at about half its CPU time.
 
 | Bench | Runs | CPU-minutes | Per run |
 |---|---|---|---|
 | sfdr | 11 | 49.8 | 4.53 |
-| model | 5 | 40.5 | 8.11 |
-| func, with the mismatch samples | 25 | 29.3 | 1.17 |
-| aperture, on snotrack_dual | 10 | 13.8 | 1.38 |
-| vstress | 2 | 9.3 | 4.65 |
-| startup | 4 | 5.9 | 1.47 |
-| track_bw | 4 | 5.6 | 1.40 |
-| dual_sfdr | 1 | 5.3 | 5.25 |
-| crosstalk | 1 | 5.2 | 5.17 |
-| core_bw (sampler) | 4 | 4.3 | 1.08 |
-| loop, settle, feedthrough, noise, power, powerdown | 16 | 12.6 | |
-| model_typ | 1 | 3.1 | 3.08 |
-| seq_flow, seq_bench, seq_reset | 3 | 3.5 | |
-| dual_func | 1 | 1.3 | 1.34 |
-| planted faults (func twice, model_typ, seq_bench) | 4 | 3.1 | |
-| all simulations | | 192.7 | |
+| model | 5 | 46.1 | 9.22 |
+| func, with the mismatch samples | 25 | 30.8 | 1.23 |
+| pd_function, two cases at once (counted as one process) | 1 | 22.2 | 22.24 |
+| aperture, on snotrack_dual | 10 | 17.1 | 1.71 |
+| vstress | 2 | 10.9 | 5.46 |
+| startup | 4 | 7.8 | 1.96 |
+| track_bw | 4 | 7.0 | 1.76 |
+| dual_sfdr | 1 | 6.0 | 6.05 |
+| crosstalk | 1 | 6.0 | 5.98 |
+| core_bw (sampler) | 4 | 4.0 | 0.99 |
+| tdl | 4 | 3.9 | 0.99 |
+| zcd | 4 | 2.7 | 0.67 |
+| loop, settle, feedthrough, noise, power, powerdown | 16 | 16.3 | |
+| model_typ | 1 | 3.3 | 3.33 |
+| seq_flow, seq_bench, seq_reset, phase_bench | 4 | 5.0 | |
+| dual_func | 1 | 1.7 | 1.68 |
+| planted faults (func twice, model_typ, seq_bench) | 4 | 4.9 | |
+| all simulations | | 245.8 | |
 
 The model benches fit the charge frozen at the sampling instant at the tone of their comparison alone, which gives the model the same terms there as the three-tone fit of the spectra. The model bench runs the transistor SFDR deck at each corner itself, beside the sfdr bench, because benches share no results.
 

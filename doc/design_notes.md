@@ -118,6 +118,8 @@ Figures in this section come from the schematic benches named, at typ unless the
 - **The detector ran from a supply of about 0.3 V in its first co-simulation** (pd_function at typ). The subcircuit that joins snotrack_pd to the logic had ports named vdd and vss, and ngspice connected the detector's supply to a new node named {vdd} inside it, so the comparators' outputs and the taps rose to only 0.34 V and the logic saw no crossing in 30 us. A small deck with the same port names did not repeat it, and the cause was not found; the ports are now named supply and ground, and the expanded listing shows every device on vdd.
 - **No operating point converged with the logic's bridges in the circuit** (pd_function and chain at typ). Gmin stepping, source stepping and the transient fallback all failed, while the same detector with ideal sources for swap, zero and cal converged. The benches start from initial conditions (uic), with the filters and their capacitors' inner nodes at vdd/2.
 - **A run of the detector with its logic takes about 100 CPU-s per microsecond** (pd_function at typ, about 750 transistors). The delay lines hold 700 of them, every device is evaluated at every time point, and the clock and the staircase set about 1000 time points a microsecond whatever the step limit, so a 1 ns limit in place of 200 ps saved little. A reltol of 1e-3 cut the iterations by a third, but its run stopped with "timestep too small" 1.97 us into the record and is not used.
+- **The detector's first result misses 0.2 degrees** (pd_function, schematic): 138.05 and 137.92 degrees at typ against 137.29 applied (equal and b at -20 dB), 136.17 and 137.02 at fast, 138.07 at slow_cold with equal amplitudes. Starting the logic 3.5 us after the filters in place of 1 us, so that the filters' start-up transient had decayed, moved the typ result by 0.01 degrees only, and a 2.5 ns step limit gave the same result code as 5 ns. At a 250 kHz IF a period is exactly 80 clocks, so every crossing lands on the same taps in every period and nothing averages the tap quantisation, and one result at average 0 holds one period in each swap state; the logic's own testbench allows 0.38 degrees for that case from modelled lines. The cause of the rest is not found yet.
+- **The detector run at slow_cold with b at -20 dB stopped with "timestep too small"** 12.04 us into the record (pd_function). Another run at typ with a reltol of 1e-3 stopped the same way at 1.97 us. Not resolved yet.
 
 ## Model
 
