@@ -5,11 +5,11 @@ The plan was reviewed before design work, and the plan was fixed where a case fa
 second reading of the plan added cases 13 to 15, a reading of the first cut added cases 16
 to 22, case 23 came with the drawn core, and cases 24 to 26 with the sequencer and the
 model. A reading of the signed-off design added cases 27 to 31, its clean-clone sign-off
-runs cases 40 and 41, the review of the second channel's plan cases 32 to 39, and a
-property test of the sequencer case 42. Each row below names the test or run that
-covers the case in this repository, or says that it is still open and where it will be
-covered. Benches are in ``benches/`` and rows in ``signoff/snotrack.toml`` and its locked
-limits.
+runs cases 40 and 41, the review of the second channel's plan cases 32 to 39, a property
+test of the sequencer case 42, and a run of the detector's first offset store case 43.
+Each row below names the test or run that covers the case in this repository, or says
+that it is still open and where it will be covered. Benches are in ``benches/`` and rows
+in ``signoff/snotrack.toml`` and its locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +372,9 @@ limits.
        registers' process has started, so a held reset clears them.
      - ``seq_reset`` runs a second sequencer through that case and counts its unknown
        outputs (row logic_reset).
+   * - 43
+     - The first offset store after power-up charges the 1 pF hold capacitors through 500
+       kohm and does not finish in two cycles.
+     - minor
+     - The README limits the stored offset to later stores.
+     - Open: phase_detector_mismatch in signoff/pending.

@@ -78,7 +78,7 @@ snotrack_pd (`circuits/snotrack_pd.spice`) holds the analog part, and snotrack_p
 | phase_valid | output | high for one clk cycle when a new result is on phase |
 | no_crossing | output | high while a channel has given no crossing for two expected IF periods; phase_valid stays low |
 
-At enable the logic stores the offsets and calibrates both lines at once. With cal high a line carries clk, and the tap that the rising edge launched one period earlier has reached gives F, the line's taps per period, to a whole tap. A transition that shows in two consecutive tap words moves by floor(F) or ceil(F) taps, as often as F's fraction says, so the logic refines F from those moves, to about 0.05 tap after about 100 of them. Each timestamp is n - m/F with its own line's F. Noise that toggles the comparator at a crossing is taken as the midpoint of the first and last transitions within a window of 4 clock cycles. Each swap, and the offset store and calibration at the start of each result, is placed in the longest interval without a crossing of either channel, and the logic ignores the lines while they act. At an IF of 1 MHz a calibration does not fit into a quarter period, so it runs at the start of the result and blanks about one crossing of each channel. The first result comes 3.8 IF periods after enable at 250 kHz and 4.6 at 1 MHz (phase_bench). Yosys synthesises the logic to 21873 cells, 1326 of them flip-flops.
+At enable the logic stores the offsets and calibrates both lines at once. The first store after power-up does not finish in its two clock cycles, because the 1 pF hold capacitors charge through 500 kohm, so the first results after enable carry the comparators' own offsets until the stores at the start of later results have charged them, and over mismatch that first store fails the 1 mV row; the phase error that this leaves in the first results has not been measured. With cal high a line carries clk, and the tap that the rising edge launched one period earlier has reached gives F, the line's taps per period, to a whole tap. A transition that shows in two consecutive tap words moves by floor(F) or ceil(F) taps, as often as F's fraction says, so the logic refines F from those moves, to about 0.05 tap after about 100 of them. Each timestamp is n - m/F with its own line's F. Noise that toggles the comparator at a crossing is taken as the midpoint of the first and last transitions within a window of 4 clock cycles. Each swap, and the offset store and calibration at the start of each result, is placed in the longest interval without a crossing of either channel, and the logic ignores the lines while they act. At an IF of 1 MHz a calibration does not fit into a quarter period, so it runs at the start of the result and blanks about one crossing of each channel. The first result comes 3.8 IF periods after enable at 250 kHz with 150 degrees between the channels, and 4.6 at 1 MHz with 90 degrees (phase_bench). The delay depends on the phase, which sets where the longest interval without a crossing lies, and phase_bench allows 5.5 periods. Yosys synthesises the logic to 21873 cells, 1326 of them flip-flops.
 
 ### Results of the phase detector
 
@@ -87,7 +87,7 @@ The figures below come from the clean-clone `.ci/run` of revision a2d7673 (2026-
 | Row (limit) | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
 | comparator delay, 20 mV against 0.2 V peak at 10 kHz (at most 10 ns) | zcd | 2.95 | 3.93 | 5.35 | 2.30 |
-| comparator offset after the store (at most 1 mV) | zcd | 0.096 | 0.056 | 0.028 | 0.079 |
+| comparator offset after a store that follows an earlier one (at most 1 mV) | zcd | 0.096 | 0.056 | 0.028 | 0.079 |
 | delay-line taps per clock period (33 to 72) | tdl | 52 | 46 | 45 | 51 |
 | delay-line stage delay (0.7 to 1.5 ns) | tdl | 0.941 | 1.067 | 1.103 | 0.965 |
 | delay-line span (at least 1.1 periods) | tdl | 1.51 | 1.71 | 1.76 | 1.54 |
